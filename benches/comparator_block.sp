@@ -1,0 +1,70 @@
+Comparator block
+.include benches/pixel_tb.spice
+
+* Pixel with the comparator driven from the precomparator's OUTN. The step
+* source VOD sits on OUTN, so both inputs see the precomparator's common
+* mode and output resistance. OUT rests at the preamplifier baseline.
+.param vtrip=0 vod=0.01 vunder=0.05 vsweep=0 tramp=3u
+.subckt pixel IN INJ HIT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTH
++ VBP_CSA VCAS VBP_FB VBN_LP VFBK VBP_PC VBP_CMP VBP_DAC VREF VBR VDD VSS
+RDRV INJ OUT 20k
+RIN IN VSS 1meg
+XPC OUT VFBK VREF VTH VBR VBP_PC OUTP OUTN VDD VSS precomp
+XDAC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBP_DAC OUTP OUTN VDD VSS trim_dac
+VOD CMPP OUTN PWL(0 {vtrip-vunder-vsweep} 0.3u {vtrip-vunder-vsweep} {0.3u+tramp} {vtrip-vunder+vsweep}
++ {0.5u+tramp} {vtrip-vunder+vsweep} {0.501u+tramp} {vtrip+vod})
+XCMP CMPP OUTN VBP_CMP HIT VDD VSS comparator
+XWOUT OUT VSS cparasitic c=4f
+XWVFBK VFBK VSS cparasitic c=5f
+XWOUTP CMPP VSS cparasitic c=2f
+XWOUTN OUTN VSS cparasitic c=2f
+XWHIT HIT VSS cparasitic c=3f
+.ends pixel
+
+.param dvth=0
+VINJ inj_src 0 0.4
+RINJ inj_src inj 50
+
+.control
+save v(hit) v(xdut.cmpp) v(xdut.outn) v(vddp) v(xdut.xcmp.tail)
+
+* Trip point from a 10 mV/us ramp of the input difference. Steps stay under
+* 0.5 ns in every run, because the counter flip-flop on HIT otherwise stops
+* ngspice with a timestep too small on a slow HIT edge.
+alterparam vunder = 0
+alterparam vsweep = 0.015
+reset
+tran 2n 3.3u 0 0.5n
+let vin = v(xdut.cmpp) - v(xdut.outn)
+meas tran trip find vin when v(hit)=0.6 rise=1
+meas tran vdd_at find v(vddp) when v(hit)=0.6 rise=1
+meas tran tail_at find v(xdut.xcmp.tail) when v(hit)=0.6 rise=1
+let cmp_tail_margin_v = vdd_at - tail_at
+echo "cmp_tail_margin_v = $&cmp_tail_margin_v"
+set trip = "$&trip"
+
+* delay from 50 mV below the trip to 10 mV and 100 mV above it
+alterparam vsweep = 0
+alterparam tramp = 1n
+alterparam vunder = 0.05
+alterparam vtrip = $trip
+reset
+tran 2n 0.8u 0 0.5n
+let vin = v(xdut.cmpp) - v(xdut.outn)
+meas tran t_in when vin=$trip rise=1
+meas tran t_hit when v(hit)=0.6 rise=1
+let delay_ns = 1e9*(t_hit - t_in)
+echo "delay_ns = $&delay_ns"
+set delay10 = "$&delay_ns"
+alterparam vod = 0.1
+reset
+tran 2n 0.8u 0 0.5n
+let vin = v(xdut.cmpp) - v(xdut.outn)
+meas tran t_in when vin=$trip rise=1
+meas tran t_hit when v(hit)=0.6 rise=1
+let delay_100mv_ns = 1e9*(t_hit - t_in)
+let overdrive_difference_ns = $delay10 - delay_100mv_ns
+echo "delay_100mv_ns = $&delay_100mv_ns"
+echo "overdrive_difference_ns = $&overdrive_difference_ns"
+.endc
+.end

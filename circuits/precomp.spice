@@ -1,0 +1,34 @@
+* Precomparator
+
+.subckt precomp OUT VFBK VREF VTH VBR VBP_PC OUTP OUTN VDD VSS
+
+* Coupling capacitors, 29.7 fF each, bottom plates on the driven side. The
+* pair's gate and the tail's pull on INN through it cost a third of the
+* signal at 20 fF, and every offset is referred back through that loss.
+XCCP INP OUT cap_cmim w=4.4u l=4.4u
+XCCN INN VFBK cap_cmim w=4.4u l=4.4u
+
+* Input bias elements. Each matches one finger of the replica in pixel_bias,
+* so it carries 1/100 of ib_br forward and its resistance is about
+* UT/29 pA = 0.9 GOhm. Positive steps at INP saturate it at 29 pA, which
+* keeps the undershoot after a large hit small. INN's element sits dVTH
+* lower in VGS, so it gets two to settle at least as fast as INP's near a
+* 1 ke- threshold.
+XRP INP VBR VREF VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRN1 INN VBR VTH VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRN2 INN VBR VTH VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* tail, 7 times the 1u/2u master, 0.7 uA
+XMT TAIL VBP_PC VDD VDD sg13_lv_pmos w=7u l=2u ad=2.38p as=2.38p pd=14.68u ps=14.68u
+
+* Pair in weak inversion, 2 um2 each for 1.6 mV of offset. A larger pair
+* would lose more signal to its own gate than it gains in matching.
+XMP OUTN INP TAIL VDD sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN OUTP INN TAIL VDD sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* Diode loads in moderate inversion. W/L = 1/42 brings their gm down to 0.4
+* of the pair's for a gain of 2.2 to 2.5, while OUTP/OUTN stay low enough
+* to leave 160 mV on the comparator's tail at ss_cold.
+XLP OUTP OUTP VSS VSS sg13_lv_nmos w=0.26u l=11u ad=0.088p as=0.088p pd=1.2u ps=1.2u
+XLN OUTN OUTN VSS VSS sg13_lv_nmos w=0.26u l=11u ad=0.088p as=0.088p pd=1.2u ps=1.2u
+.ends precomp

@@ -1,0 +1,139 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was designed, and a second
+review of the plan followed. Each reviewer got the requirements and the plan
+alone, worked concrete cases through it by hand, and reported only faults that
+a failing case shows. The table keeps each finding, how the design answers it
+and the run or test that covers it. "Not yet" names the part of the project
+that will cover it, and that part stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - An absolute VTH against an on-chip VREF moves 4 to 7 ke- over process
+       and temperature, so at ss_cold the threshold went negative and HIT
+       stuck high.
+     - Function row fails
+     - The global threshold dVTH is a bench source stacked on VREF through
+       1 kOhm. Every bench that needs 1 ke- searches dVTH at its own corner.
+     - ``function`` at every corner. ``walk`` and ``leakage`` print the
+       threshold they reached.
+   * - The sensor's leakage was taken with the wrong sign. A sink at IN, or a
+       bench source pointed into IN, tests the wrong polarity.
+     - Leakage row fails or passes falsely
+     - The fixture draws the leakage out of IN, and the feedback sources it
+       into IN.
+     - ``tests/test_fixture.py`` reads the fixture's source direction.
+       ``feedback_block`` prints the current sourced into IN with 10 nA drawn
+       out (positive is into IN).
+   * - A rising INJ step injects holes, and the return edge of each pulse
+       injects the opposite charge, which after a 20 ke- test left the
+       precomparator 19 mV high.
+     - Function rows fail
+     - INJ rests high. A 1 ns falling edge is the test charge, and the line
+       returns on a ramp of at least 10 us (under 0.3 nA).
+     - ``tests/test_fixture.py`` checks the edge direction and the return
+       ramp of the injection source. ``function`` injects on falling edges.
+   * - Under leakage the Krummenacher pair cannot stay at IK/2 a side, since
+       KCL at IN forces I1 - I2 = Ileak. With IK/2 = 8 nA the baseline moved
+       62 mV and the discharge fell to 3 nA.
+     - Leakage limit at risk
+     - IK = 30 nA. The baseline moves about 30 mV and the discharge is
+       (IK - Ileak)/2.
+     - ``leakage`` row, with ToT(10 ke-) at 0 and 10 nA printed.
+       ``feedback_block``.
+   * - A self-biased MOS bias element for the precomparator inputs varies
+       about 2000 times between ss_cold and ff_hot, so start-up took 3 ms.
+     - Start-up row fails
+     - A replica in ``pixel_bias`` carries a bench current and biases the
+       elements (VBR), so their resistance tracks.
+     - ``startup`` at every corner. ``precomp_block`` prints the high-pass
+       time constant at each corner.
+   * - After a 20 ke- hit the next threshold rose about 1 ke- for
+       microseconds, from the high-pass undershoot and the drift of the
+       feedback's low-pass node.
+     - Function at risk
+     - High-pass time constant of at least 20 us. The low-pass node uses a
+       replica-biased high-resistance element with at least 10 us. Burst
+       spacing 5 us.
+     - ``function`` (the 2 ke- after the 20 ke- hit). ``precomp_block``
+       prints the undershoot. The recovery run for the datasheet is not yet
+       made (datasheet).
+   * - The trim step referred to the input grows with temperature while the
+       offsets do not, so a half range of 3 sigma at tt covers 2.3 sigma at
+       -40 C.
+     - Trim range at risk
+     - Half range at least 4 sigma at tt, step at most 80 e-.
+     - ``trim`` at tt (the goal ``trim_coverage_sigma``). Codes 0 and 31 at
+       ss_cold are not yet run (recorded crossing runs).
+   * - The ENC budget was set at tt and did not close at ff_hot, where the
+       input gm is capped by weak inversion and the feedback's shot noise
+       does not fall with IK.
+     - ENC limit at risk
+     - Budget at ff_hot: 85, 70, 50 and 45 e-. Cin plus wiring at most
+       30 fF. Cf 3.5 to 5 fF.
+     - ``noise`` at every corner.
+   * - A PMOS diode load (0.59 to 0.67 V) over an NMOS comparator pair left
+       -10 to +90 mV for the comparator's tail at ss_cold.
+     - Function at risk at ss_cold
+     - The precomparator has a PMOS pair with NMOS diode loads, and the
+       comparator a PMOS pair, so both tails hang from VDD.
+     - ``comparator_block`` and ``precomp_block`` print the tail margins at
+       every corner. ``function`` and ``walk`` at ss_cold.
+   * - The time-walk split was inverted between the preamp and the
+       comparator.
+     - Budget error
+     - CSA 5, precomparator 3, comparator 10 ns.
+     - ``walk`` at every corner.
+   * - The trim bench needs at least 35 transients a sample, and a fault on
+       that row would rerun 30 samples.
+     - CI time at risk
+     - One transient was timed before the search was fixed. No planted fault
+       aims at the trim row.
+     - ``trim`` prints ``cpu_s`` for each sample.
+   * - 6.45 uA was 10% above the 7 uW target.
+     - Budget
+     - The DAC current flows through the precomparator's loads and counts in
+       its 1.0 uA.
+     - ``current``.
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - ENC, time walk and the model's ToT are required on the extracted
+       pixel, but the plan judged them on the schematic with one row on the
+       drawn pixel. Wiring on OUT could give 28 ns of walk on the drawn
+       pixel against 22 ns on the schematic.
+     - Release with a missed limit
+     - The layout configuration must hold ENC, time walk and the model's ToT
+       error on the extracted netlist at all three corners.
+     - Not yet: the drawn pixel and ``signoff/pixel_layout.toml``.
+   * - The trim logic cannot register an asynchronous HIT. Sampled at
+       40 MHz it misses pulses of about 10 ns. Clocking a counter with HIT
+       lets noise hits at a low trial threshold wrap the count.
+     - Trim search converges wrongly
+     - HIT's edge sets a flag per pixel, cleared before each injection and
+       read through a synchroniser after a short window. At most one count
+       per injection, and HIT already high counts as a hit.
+     - Not yet: the trim search logic and its bench.
+   * - The direction of the trim code was not defined, so the DAC and the
+       search logic could assume opposite signs and both benches pass.
+     - Trim search diverges on silicon
+     - A higher TRIM code raises the threshold. The DAC steers a set bit's
+       units to OUTN.
+     - ``trim`` fails when threshold(31) is not above threshold(0).
+       ``tests/test_search.py`` has a reversed pixel that must fail. The
+       behavioural pixel of the logic bench must use the same sign (not yet).

@@ -1,0 +1,1 @@
+"""Command benches of the pixel front end"""

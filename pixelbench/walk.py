@@ -1,0 +1,37 @@
+"""Time walk bench"""
+
+import sys
+
+from .pixel import LONGEST_WINDOW, Pixel
+from .search import patiently
+from .spice import Setup, run_bench
+
+SMALL_CHARGE = 1500.0
+LARGE_CHARGE = 20000.0
+
+
+def measure_walk(pixel, figures):
+    """Tune the pixel to 1 ke- and return the time walk in seconds."""
+    dvth, threshold = pixel.tune()
+    figures.add("dvth_mv", dvth * 1e3, 4)
+    figures.add("threshold_e", threshold, 1)
+
+    # time a small and a large hit
+    small = pixel.delay(SMALL_CHARGE)
+    figures.add("delay_1500_ns", small * 1e9, 3)
+    large = pixel.delay(LARGE_CHARGE)
+    figures.add("delay_20000_ns", large * 1e9, 3)
+    walk = small - large
+    figures.add("time_walk_ns", walk * 1e9, 3)
+    return walk
+
+
+def bench(figures):
+    pixel = Pixel(Setup.from_environment(), "walk")
+    patiently(pixel, lambda attempt: measure_walk(pixel, attempt), LONGEST_WINDOW, figures)
+    figures.add("transients", pixel.runs, 0)
+    figures.add("cpu_s", pixel.cpu, 1)
+
+
+if __name__ == "__main__":
+    sys.exit(run_bench("walk", bench))

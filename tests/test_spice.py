@@ -1,0 +1,196 @@
+"""ngspice output parsing and run setup"""
+
+import pytest
+
+from pixelbench.spice import (
+    BenchError,
+    Setup,
+    check_log,
+    defined_subcircuits,
+    extract_subcircuits,
+    header_vdd,
+    kit_root,
+    nominal_header,
+    read_wrdata,
+    used_subcircuits,
+)
+
+VECTORS = ["v(hit)", "v(inj)"]
+
+
+# wrdata files
+
+def test_wrdata_columns(cases):
+    waves = read_wrdata(cases / "wrdata_step.txt", VECTORS)
+    assert list(waves) == ["time", "v(hit)", "v(inj)"]
+    assert len(waves["time"]) == 8
+    assert waves["time"][4] == pytest.approx(42e-9)
+    assert waves["v(hit)"][4] == pytest.approx(1.2)
+    assert waves["v(inj)"][2] == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize(
+    "name",
+    [
+        "wrdata_garbled.txt",
+        "wrdata_short_row.txt",
+        "wrdata_wrong_header.txt",
+        "wrdata_backwards.txt",
+        "wrdata_header_only.txt",
+        "wrdata_empty.txt",
+        "no_such_file.txt",
+    ],
+)
+def test_wrdata_refuses_bad_files(cases, name):
+    with pytest.raises(BenchError):
+        read_wrdata(cases / name, VECTORS)
+
+
+def test_wrdata_refuses_swapped_vectors(cases):
+    with pytest.raises(BenchError):
+        read_wrdata(cases / "wrdata_step.txt", ["v(inj)", "v(hit)"])
+
+
+def test_wrdata_refuses_non_finite(tmp_path):
+    path = tmp_path / "nan.txt"
+    path.write_text(" time v(hit) v(inj)\n 0 nan 1\n")
+    with pytest.raises(BenchError):
+        read_wrdata(path, VECTORS)
+
+
+# ngspice logs
+
+def test_clean_log_passes(cases):
+    assert check_log((cases / "log_clean.txt").read_text()) is False
+
+
+def test_stopped_log_passes(cases):
+    assert check_log((cases / "log_stopped.txt").read_text()) is True
+
+
+@pytest.mark.parametrize(
+    "name",
+    ["log_timestep.txt", "log_unstopped_interrupt.txt", "log_models_missing.txt", "log_transient_op.txt"],
+)
+def test_failed_logs_raise(cases, name):
+    with pytest.raises(BenchError):
+        check_log((cases / name).read_text())
+
+
+def test_stop_does_not_hide_a_timestep_failure(cases):
+    text = (cases / "log_stopped.txt").read_text() + (cases / "log_timestep.txt").read_text()
+    with pytest.raises(BenchError):
+        check_log(text)
+
+
+# corner header
+
+def test_header_vdd(cases):
+    assert header_vdd((cases / "header_tt_sample.spice").read_text()) == pytest.approx(1.2)
+
+
+def test_header_without_vdd_fails():
+    with pytest.raises(BenchError):
+        header_vdd(".temp 27\n")
+
+
+def test_nominal_header_drops_mismatch(cases):
+    text = nominal_header((cases / "header_tt_sample.spice").read_text())
+    assert "_mismatch" not in text
+    assert "cornerMOSlv.lib mos_tt\n" in text
+    assert "cornerCAP.lib cap_typ\n" in text
+    assert "cornerDIO.lib dio_tt\n" in text
+    assert ".option seed=3" in text
+
+
+def test_kit_root(cases):
+    assert str(kit_root((cases / "header_tt_sample.spice").read_text())) == "/opt/pdk/ihp-sg13g2"
+    with pytest.raises(BenchError):
+        kit_root(".temp 27\n")
+
+
+# subcircuits
+
+LIBRARY = """\
+.subckt cell_a A Y VDD VSS
+XM1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt cell_b A
++ Y VDD VSS
+R1 A Y 1k
+.ends cell_b
+"""
+
+
+def test_extract_subcircuits():
+    text = extract_subcircuits(LIBRARY, ["cell_b"])
+    assert text.startswith(".subckt cell_b A")
+    assert "+ Y VDD VSS" in text
+    assert "cell_a" not in text
+    assert text.rstrip().endswith(".ends cell_b")
+
+
+def test_extract_missing_subcircuit_fails():
+    with pytest.raises(BenchError):
+        extract_subcircuits(LIBRARY, ["cell_c"])
+
+
+def test_used_and_defined_subcircuits():
+    deck = "XCNT0 cnt0 cnt0_n hit\n+ cnt0_n rstb vddb 0 sg13g2_dfrbp_1\nXW a 0 cparasitic c=3f\n" + LIBRARY
+    assert used_subcircuits(deck) == {"sg13g2_dfrbp_1", "cparasitic", "sg13_lv_nmos"}
+    assert defined_subcircuits(deck) == {"cell_a", "cell_b"}
+
+
+# signoff environment
+
+def make_environment(tmp_path, vdd="1.2", spiceinit="osdi /x/psp103.osdi\n"):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text(spiceinit)
+    return {
+        "SIGNOFF_HEADER": str(header),
+        "SIGNOFF_NETLIST": str(netlist),
+        "SIGNOFF_DIR": str(tmp_path),
+        "SIGNOFF_VDD": vdd,
+        "SIGNOFF_CORNER": "tt",
+        "SPICE_USERINIT_DIR": str(tmp_path / "spice"),
+    }
+
+
+def test_setup_reads_environment(tmp_path):
+    setup = Setup.from_environment(make_environment(tmp_path))
+    assert setup.vdd == pytest.approx(1.2)
+    assert setup.corner == "tt"
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SPICE_USERINIT_DIR"])
+def test_setup_needs_every_variable(tmp_path, missing):
+    environ = make_environment(tmp_path)
+    del environ[missing]
+    with pytest.raises(BenchError):
+        Setup.from_environment(environ)
+
+
+def test_setup_needs_osdi_models(tmp_path):
+    with pytest.raises(BenchError):
+        Setup.from_environment(make_environment(tmp_path, spiceinit="set num_threads=1\n"))
+
+
+def test_setup_refuses_vdd_mismatch(tmp_path):
+    with pytest.raises(BenchError):
+        Setup.from_environment(make_environment(tmp_path, vdd="1.14"))
+
+
+def test_nominal_header_keeps_a_plain_header():
+    text = ".lib /kit/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss\n.temp -40\n.param vdd=1.14\n"
+    assert nominal_header(text) == text
+
+
+def test_setup_refuses_a_missing_header(tmp_path):
+    environ = make_environment(tmp_path)
+    environ["SIGNOFF_HEADER"] = str(tmp_path / "gone.spice")
+    with pytest.raises(BenchError):
+        Setup.from_environment(environ)
