@@ -3,7 +3,7 @@ Pixel hit counting
 .include benches/pixel_tb.spice
 
 * fixed threshold near 1 ke-
-.param dvth=25m
+.param dvth=13m
 
 * burst of 300 e-, 2 ke-, 5 ke-, 20 ke- and 2 ke-, 5 us apart
 .param q1=300 q2=2000 q3=5000 q4=20000 q5=2000
@@ -21,9 +21,13 @@ XCNT1 cnt1 cnt1_n cnt0_n cnt1_n rstb vddb 0 sg13g2_dfrbp_1
 XCNT2 cnt2 cnt2_n cnt1_n cnt2_n rstb vddb 0 sg13g2_dfrbp_1
 XCNT3 cnt3 cnt3_n cnt2_n cnt3_n rstb vddb 0 sg13g2_dfrbp_1
 
+* Tighten the tolerance for the counter flip-flops, because at the default a
+* 2 ns step across HIT's edge let them settle in the wrong state.
+.option reltol=1e-5
+
 .control
 save v(hit) v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(vddb)
-tran 10n 25u
+tran 5n 25u
 
 * time over threshold in each 5 us window
 meas tran vsup find v(vddb) at=24u

@@ -1,13 +1,13 @@
 * Pixel testbench fixture
 
-.param cdet=100f ileak=0 dvth=25m trim=16
+.param cdet=100f ileak=0 dvth=12m trim=16
 .param cinj_w=1.8 cinj_l=1.8
 .param cinj={cap_carea*cinj_w*cinj_l + 40e-18*2*(cinj_w+cinj_l)}
 .param qe=1.602177e-19 vinj_rest=1.0
 
 * bias currents from the column
 .param ib_csa=4u ib_cas=2u ib_fb=30n ib_lp=15n ib_fbk=4u
-.param ib_pc=0.1u ib_cmp=0.5u ib_dac=12n ib_ref=0 ib_br=2.9n
+.param ib_pc=0.1u ib_cmp=0.5u ib_dac=12n ib_br=2.9n
 
 * supplies, the pixel apart so that its current can be read
 .param supply_start=1 supply_ramp=1n
@@ -23,7 +23,6 @@ IBFBK vddb vfbk {ib_fbk}
 IBPC vbp_pc 0 {ib_pc}
 IBCMP vbp_cmp 0 {ib_cmp}
 IBDAC vbp_dac 0 {ib_dac}
-IBREF vddb vref {ib_ref}
 IBBR vddb vbr {ib_br}
 XBIAS vbp_csa vcas vbp_fb vbn_lp vfbk vbp_pc vbp_cmp vbp_dac vref vbr vddb 0 pixel_bias
 

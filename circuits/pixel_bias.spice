@@ -1,7 +1,8 @@
 * Pixel bias masters
 
-* Each line is the gate node of a diode-connected master. The bench's bias
-* current enters or leaves at that node, and the pixels mirror it.
+* The bench's bias currents enter or leave at the lines. Most lines are the
+* gate node of a diode-connected master that the pixels mirror; VFBK, VREF
+* and VBR are set as the notes below say.
 .subckt pixel_bias VBP_CSA VCAS VBP_FB VBN_LP VFBK VBP_PC VBP_CMP VBP_DAC VREF VBR VDD VSS
 
 * preamp and feedback masters
@@ -24,7 +25,7 @@ XMLPD NLP NLP VSS VSS sg13_lv_nmos w=0.6u l=10u ng=4 ad=0.114p as=0.159p pd=2.12
 * 4 uA, within 10% at every corner. A diode falls 70 mV at ff_hot, where N1
 * is highest, and rises as much at ss_cold, where the swing is short. A MOS
 * channel held on by VDD tracked better but left triode at ss and 85 C.
-XMFBK VFBK VSS VSS rppd w=0.5u l=206u
+XRFBK VFBK VSS VSS rppd w=0.5u l=206u
 
 * precomparator, DAC and comparator masters
 
@@ -40,7 +41,9 @@ XMDAC VBP_DAC VBP_DAC VDD VDD sg13_lv_pmos w=1.2u l=4u ng=4 ad=0.228p as=0.318p 
 * 100 element fingers with the elements' gate line VBR on their gates and
 * VREF as their source. XMREF sinks a copy of ib_br from VREF, so the replica
 * sets VREF one element VGS below VBR, and each element carries 1/100 of
-* ib_br at VDS = 0. VREF draws no DC current in the pixels.
+* ib_br at VDS = 0. VREF draws no DC current in the pixels. XMBR and XMREF
+* are long so that the copy holds within a few percent with XMREF's drain
+* at VREF, 0.09 V at ss_cold.
 XMBR VBR VBR VSS VSS sg13_lv_nmos w=0.3u l=8u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMREF VREF VBR VSS VSS sg13_lv_nmos w=0.3u l=8u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMRE NRD VBR VREF VSS sg13_lv_nmos w=15u l=5u ng=100 ad=2.85p as=2.895p pd=53u ps=53.9u

@@ -2,9 +2,10 @@
 
 .subckt precomp OUT VFBK VREF VTH VBR VBP_PC OUTP OUTN VDD VSS
 
-* Coupling capacitors, 29.7 fF each, bottom plates on the driven side. The
-* pair's gate and the tail's pull on INN through it cost a third of the
-* signal at 20 fF, and every offset is referred back through that loss.
+* Coupling capacitors, 29.7 fF each, bottom plates on the driven side. At
+* 20 fF the pair's gate and the tail's pull on INN through it left only half
+* of the OUT step across the pair, and every offset is referred back through
+* that loss. 30 fF leaves 0.62.
 XCCP INP OUT cap_cmim w=4.4u l=4.4u
 XCCN INN VFBK cap_cmim w=4.4u l=4.4u
 

@@ -62,3 +62,92 @@ Slow transients
    The 125 PSP transistors cost about 1 ms of model evaluation per solver
    iteration, and a 0.5 ns step limit gave about 2,300 iterations per
    microsecond. A 10 ns step limit is three times faster.
+
+Precomparator and trim DAC
+--------------------------
+
+Gain from offload sources drifted
+   Current sources in parallel with the diode loads raised the gain, but
+   their ratio to the diode current moved with the corner, and the diode
+   carried only 14 pA at ss_cold. Moderate-inversion diode loads
+   (0.26u/11u) now give a gain of 2.2 to 2.5 at every corner
+   (``precomp_block``).
+
+Diode replica for the bias elements failed at ff_hot
+   At ff_hot the input elements need a VGS near -0.15 V, which a
+   diode-connected replica cannot give. It went into triode and the
+   high-pass time constant fell to 1 us. The replica is now a follower: 100
+   element fingers with VBR on their gates set VREF one element VGS below
+   VBR. A replica that differed from the element only in length gave 2.2
+   times instead of 10, because the threshold depends on length, so the
+   replica now uses the element's own geometry.
+
+Start-up too slow after the bias elements saturated
+   OUT rose 0.3 V after INP had settled, and a saturated element pulls the
+   input back at only UT over tau, about 0.6 mV/us, so the inputs took
+   390 us to settle. A power-up hold in ``pixel_bias`` keeps VREF near
+   ground for about 60 us (a DAC unit charging 0.29 pF), so that the
+   elements stay strong while OUT and VFBK settle. A first hold with an NMOS
+   switch released too early and was replaced by an inverter and a PMOS
+   switch.
+
+INN slower than INP
+   The INN element runs dVTH lower in VGS, so INN settled later. INN now
+   has two elements in parallel, as separate instances because a single
+   ``ng=2`` device stopped the start-up run with "timestep too small".
+
+Signal lost to the pair's tail
+   The pull of the pair's tail on INN left only about half of the OUT step
+   across the pair with 20 fF coupling capacitors. Cc is now 29.7 fF.
+
+DAC step too large
+   The DAC was first sized for 40 mV per ke- at OUT, but the shaped pulse
+   gives about 22 mV per ke- at the threshold, so a step was 102 e-.
+   ``ib_dac`` was lowered from 16 to 12 nA, which gives a step of about
+   72 e- at tt (``trim``, 8 samples).
+
+Gate leakage into the high-resistance inputs
+   The pair's gates leak about 1.5 pA at 27 C into the 1 GOhm input nodes,
+   which lifts INP and INN a few mV above VREF and VTH, more on INN. It
+   shifts every pixel's threshold alike, and the dVTH search absorbs it.
+
+Comparator
+----------
+
+Common-source stage switched far from balance
+   A 0.15u/0.13u common-source device switched at X = 0.45 V, far above the
+   mirror's balance, so X had to slew further. It is now 0.3u/0.2u, and the
+   devices on X are narrow.
+
+Mirror offset dominated the spread
+   A 0.6 um2 mirror set most of the untrimmed spread. It is now 1.2 um2,
+   which costs speed: the delay at 10 mV overdrive is 16 to 18 ns against
+   the 10 ns target, and the overdrive difference 11 to 12 ns against its
+   10 ns share of the walk (``comparator_block``). The walk row is met
+   (15 to 20 ns), so the target stays open as a design item.
+
+Counter flip-flops in the wrong state
+   In ``function`` the kit flip-flops of the ripple counter toggled within
+   one 2 ns step at the start of HIT's falling edge, while HIT was still
+   above 1.15 V, and the count came out 5 to 8 for 4 hits. A smaller step
+   (1 ns, 0.5 ns) or a tighter tolerance both gave the right count, so the
+   cause was the solver landing the bistable in its other state over a
+   coarse step. The deck now sets ``reltol=1e-5`` with a 5 ns step limit,
+   which counts correctly at all three corners in about 50 s.
+
+Measurement code
+----------------
+
+Transients too slow for the trim search
+   A transient of the whole pixel took about 15 s for 3 us at a 0.5 ns
+   step. The search decks inject at 10 ns, stop as soon as HIT rises, and
+   use a 2 ns step limit for decisions, which brings a transient to about
+   1.5 s. A 5 ns limit biased thresholds by about -5 e-, so 2 ns was kept.
+   The ``noopiter`` option saves about 16% of each run, because plain Newton
+   always failed before gmin stepping.
+
+Late firings
+   HIT fired 200 ns after the injection at ss, 85 C and 1.14 V, so a short
+   quiet run could not prove that a charge was below threshold. When HIT
+   fires late in a window, the window doubles (up to 3.2 us) and the search
+   repeats.
