@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/pixel.toml
 
-.PHONY: all function test unit signoff pending clean
+.PHONY: all function test unit signoff blocks clean
 
 all: function
 
@@ -26,6 +26,10 @@ signoff:
 		$(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# block benches at every corner, outside CI
+blocks:
+	$(SIGNOFF) sim -j 8 --out build/signoff/blocks signoff/pixel.toml feedback_block precomp_block comparator_block --corner tt,ss_cold,ff_hot
 
 clean:
 	rm -rf build

@@ -103,8 +103,9 @@ Signal lost to the pair's tail
 DAC step too large
    The DAC was first sized for 40 mV per ke- at OUT, but the shaped pulse
    gives about 22 mV per ke- at the threshold, so a step was 102 e-.
-   ``ib_dac`` was lowered from 16 to 12 nA, which gives a step of about
-   72 e- at tt (``trim``, 8 samples).
+   ``ib_dac`` was lowered from 16 to 12 nA. The half range is now 1083 e-
+   at tt, a step of about 70 e- (``trim``, mean of 30 samples in the
+   ``signoff run`` of commit d475d18).
 
 Gate leakage into the high-resistance inputs
    The pair's gates leak about 1.5 pA at 27 C into the 1 GOhm input nodes,

@@ -135,5 +135,5 @@ Findings of the second review
      - A higher TRIM code raises the threshold. The DAC steers a set bit's
        units to OUTN.
      - ``trim`` fails when threshold(31) is not above threshold(0).
-       ``tests/test_search.py`` has a reversed pixel that must fail. The
+       ``tests/test_benches.py`` has a reversed DAC that must fail. The
        behavioural pixel of the logic bench must use the same sign (not yet).

@@ -2,9 +2,9 @@
 
 import sys
 
-from .pixel import LONGEST_WINDOW, Pixel
-from .search import leakage_shift, patiently
-from .spice import Setup, run_bench
+from .pixel import single_pixel_bench
+from .search import leakage_shift
+from .spice import run_bench
 
 LEAKAGE = 10e-9
 TOT_CHARGE = 10000.0
@@ -29,11 +29,7 @@ def measure_leakage(pixel, figures):
     return shift
 
 
-def bench(figures):
-    pixel = Pixel(Setup.from_environment(), "leakage")
-    patiently(pixel, lambda attempt: measure_leakage(pixel, attempt), LONGEST_WINDOW, figures)
-    figures.add("transients", pixel.runs, 0)
-    figures.add("cpu_s", pixel.cpu, 1)
+bench = single_pixel_bench("leakage", measure_leakage)
 
 
 if __name__ == "__main__":

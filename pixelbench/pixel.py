@@ -1,7 +1,7 @@
 """Transient runs of the whole pixel"""
 
-from .search import LateDecision, PixelSearch, describe
-from .spice import BenchError, Simulator, report
+from .search import LateDecision, PixelSearch, describe, patiently
+from .spice import BenchError, Setup, Simulator, report
 from .waveform import hit_response
 
 # injection and run lengths
@@ -116,3 +116,15 @@ def classify(charge, response, window):
         switched = response.fall
     late = switched is not None and switched - response.step > LATE_FRACTION * window
     return fires, late
+
+
+def single_pixel_bench(name, measure):
+    """Bench body that runs measure(pixel, figures) on the corner's pixel, with a longer window on a late firing."""
+
+    def bench(figures):
+        pixel = Pixel(Setup.from_environment(), name)
+        patiently(pixel, lambda attempt: measure(pixel, attempt), LONGEST_WINDOW, figures)
+        figures.add("transients", pixel.runs, 0)
+        figures.add("cpu_s", pixel.cpu, 1)
+
+    return bench

@@ -2,9 +2,8 @@
 
 import sys
 
-from .pixel import LONGEST_WINDOW, Pixel
-from .search import patiently
-from .spice import Setup, run_bench
+from .pixel import single_pixel_bench
+from .spice import run_bench
 
 SMALL_CHARGE = 1500.0
 LARGE_CHARGE = 20000.0
@@ -26,11 +25,7 @@ def measure_walk(pixel, figures):
     return walk
 
 
-def bench(figures):
-    pixel = Pixel(Setup.from_environment(), "walk")
-    patiently(pixel, lambda attempt: measure_walk(pixel, attempt), LONGEST_WINDOW, figures)
-    figures.add("transients", pixel.runs, 0)
-    figures.add("cpu_s", pixel.cpu, 1)
+bench = single_pixel_bench("walk", measure_walk)
 
 
 if __name__ == "__main__":

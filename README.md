@@ -32,7 +32,53 @@ trim code moves each pixel's own threshold.
 All figures are from the transistor schematic with estimated wire loads. The
 layout, the model and the trim logic are not built yet (see Status).
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/pixel.toml` (through
+`make test`) on a clean clone of commit d475d18, which took 6 min 51 s on
+8 cores. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives
+wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). The trim figures come from 30
+fixed-seed mismatch samples at tt.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| ENC, Cdet 100 fF (e- rms) | at most 150 | 126.1 | 105.1 | 139.5 | met |
+| Threshold dispersion after trim (e- rms) | at most 80 | 21.1 | | | met |
+| Time walk, 1.5 to 20 ke- at 1 ke- (ns) | at most 25 | 17.8 | 15.1 | 19.9 | met |
+| Threshold shift, 10 nA at 85 C, 1.14 / 1.26 V (e-) | at most 100 | 9.4 / 9.4 | 3.1 / 9.4 | 9.4 / 9.4 | met |
+| Phase margin, Cdet 20 / 100 fF (deg) | at least 55 | 94.6 / 84.5 | 93.5 / 84.5 | 95.9 / 85.1 | met |
+| Supply current (uA) | at most 12 | 5.22 | | | met |
+| Hit counting errors | 0 | 0 | 0 | 0 | met |
+| Settling after the supply ramp (us) | at most 200 | 91.5 | 95.1 | 73.7 | met |
+| Model ToT error at 10 ke- (%) | at most 10 | | | | open, no model yet |
+| Trim logic bench, reset, slack and routing | 0 failures, no negative slack | | | | open, no logic yet |
+| Threshold dispersion before trim (e- rms) | printed | 207.3 | | | |
+| Trim DAC half range (e-) | printed | 1083 | | | 5.2 sigma of the untrimmed spread |
+| ENC stretch (e- rms) | 100 | 126.1 | 105.1 | 139.5 | missed, gates nothing |
+| Stable threshold (e-) | 600 | | | | not measured, no model yet |
+
+The threshold shift is found to 10 e- at each of its two thresholds, so a
+shift of 9.4 e- means one search step. The trim bench took 57 to 85 s of CPU a
+sample (mean 66 s). The same run gave ToT(10 ke-) at 85 C of 190 to 253 ns
+with no leakage and 248 to 356 ns with 10 nA.
+
+The block benches are not rows of the sign-off. `make blocks` runs them at
+the three corners (41 s on 8 cores), and gave these figures on the schematic.
+
+| Block figure | Target | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Feedback low-pass time constant, 0 / 10 nA (us) | at least 10 | 36.7 / 22.8 | 32.5 / 19.7 | 30.3 / 20.0 |
+| Baseline shift with 10 nA (mV) | about 30 | 48.8 | 41.5 | 57.8 |
+| Current sourced into IN with 10 nA drawn out (nA) | +10 | +10.0 | +10.0 | +10.0 |
+| ToT(10 ke-), 0 / 10 nA (ns) | about 110 / 160 | 152 / 205 | 161 / 234 | 162 / 221 |
+| Precomparator high-pass time constant (us) | 20 to 60 | 43.9 | 40.5 | 35.2 |
+| Precomparator differential gain | 2 to 4 | 2.41 | 2.17 | 2.51 |
+| Undershoot at INP after 20 ke- (mV) | at most 5 | 0.14 | 0.11 | 0.21 |
+| Tail margin, precomparator / comparator (V) | at least 0.1 | 0.55 / 0.36 | 0.47 / 0.16 | 0.64 / 0.58 |
+| Comparator delay at 10 mV overdrive (ns) | at most 10 | 17.4 | 17.8 | 16.2 |
+| Comparator delay difference, 10 to 100 mV (ns) | at most 10 | 11.8 | 11.8 | 11.0 |
+
+The comparator misses its delay targets and the feedback its ToT and
+baseline-shift targets. These are design targets below the specification's
+rows, which are met (`doc/design_notes.rst` gives the trade-offs).
 
 ## Set-up and use
 
