@@ -33,7 +33,7 @@ All figures are from the transistor schematic with estimated wire loads. The
 layout, the model and the trim logic are not built yet (see Status).
 
 Every figure below comes from one `signoff run signoff/pixel.toml` (through
-`make test`) on a clean clone of commit d475d18, which took 6 min 51 s on
+`make test`) on a clean clone of commit 0ae01f3, which took 6 min 3 s on
 8 cores. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives
 wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). The trim figures come from 30
 fixed-seed mismatch samples at tt.
