@@ -23,4 +23,10 @@ XRO DRAIN OUT VSS rppd w=0.5u l=0.5u
 * feedback capacitance, 1.6u x 1.6u is 4.1 fF: 15 ke- peaks near 0.4 V,
 * inside the swing at ss_cold
 XCF IN OUT cap_cmim w=1.6u l=1.6u
+
+* Decouple the bias lines to the rails that they are referenced to, so
+* that a step of the pixel's own supply leaves the load's VGS unchanged.
+* VBP_CSA runs in strong inversion, so a 5u/5u PMOS is well inverted.
+XDP VBP_CSA VDD VDD VDD sg13_lv_pmos w=5u l=5u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XDC VCAS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends csa

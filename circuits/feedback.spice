@@ -33,4 +33,13 @@ XMR6 NR5 VBN_LP NR6 VSS sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u 
 XMR7 NR6 VBN_LP NR7 VSS sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMR8 NR7 VBN_LP NLP VSS sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XCLP NLP VSS cap_cmim w=6u l=6u
+
+* Decouple the tail line with a MIM cap, 14u x 14u is about 0.3 pF. Its
+* master sits in weak inversion, where a MOS cap gives little, and the
+* master's noise on this line cost 5 e- of ENC at ff_hot.
+XDF VBP_FB VDD cap_cmim w=14u l=14u
+
+* low-pass line and baseline to VSS
+XDL VBN_LP VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XDK VFBK VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends feedback
