@@ -1,11 +1,11 @@
 Comparator block
-.include benches/pixel_tb.spice
+.include benches/column_tb.spice
 
-* Pixel with the comparator driven from the precomparator's OUTN. The step
-* source VOD sits on OUTN, so both inputs see the precomparator's common
-* mode and output resistance. OUT rests at the preamplifier baseline.
+* Precomparator, DAC and comparator, the comparator driven from OUTN. The
+* step source VOD sits on OUTN, so both inputs see the precomparator's
+* common mode and output resistance. OUT rests at the preamplifier baseline.
 .param vtrip=0 vod=0.01 vunder=0.05 vsweep=0 tramp=3u
-.subckt pixel IN INJ HIT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTH
+.subckt comparator_fixture IN INJ HIT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTH
 + VBP_CSA VCAS VBP_FB VBN_LP VFBK VBP_PC VBP_CMP VBP_DAC VREF VBR VDD VSS
 RDRV INJ OUT 20k
 RIN IN VSS 1meg
@@ -19,7 +19,12 @@ XWVFBK VFBK VSS cparasitic c=5f
 XWOUTP CMPP VSS cparasitic c=2f
 XWOUTN OUTN VSS cparasitic c=2f
 XWHIT HIT VSS cparasitic c=3f
-.ends pixel
+.ends comparator_fixture
+
+* fixture in place of the pixel, the first counter stage on HIT
+XDUT in inj hit trim4 trim3 trim2 trim1 trim0 vth
++ vbp_csa vcas vbp_fb vbn_lp vfbk vbp_pc vbp_cmp vbp_dac vref vbr vddp 0 comparator_fixture
+XCNT0 cnt0 cnt0_n hit cnt0_n rstb vddb 0 sg13g2_dfrbp_1
 
 .param dvth=0
 VINJ inj_src 0 0.4

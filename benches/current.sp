@@ -1,5 +1,6 @@
 Pixel supply current
 .include circuits/pixel.spice
+.include benches/column_tb.spice
 .include benches/pixel_tb.spice
 
 * idle injection line

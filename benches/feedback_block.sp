@@ -1,10 +1,5 @@
 Krummenacher feedback block
-.include circuits/pixel.spice
-.include benches/pixel_tb.spice
-
-* keep the fixture's pixel idle
-VINJ inj_src 0 {vinj_rest}
-RINJ inj_src inj 50
+.include benches/column_tb.spice
 
 * place the csa and feedback with a precomparator and wire loads on OUT
 XCSAB inb outb vbp_csa vcas vddp 0 csa

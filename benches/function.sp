@@ -1,5 +1,6 @@
 Pixel hit counting
 .include circuits/pixel.spice
+.include benches/column_tb.spice
 .include benches/pixel_tb.spice
 
 * fixed threshold near 1 ke-

@@ -1,5 +1,6 @@
 CSA loop gain at OUT
 .include circuits/pixel.spice
+.include benches/column_tb.spice
 .include benches/pixel_tb.spice
 
 * hold INJ at rest

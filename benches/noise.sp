@@ -1,5 +1,6 @@
 Pixel ENC from .noise
 .include circuits/pixel.spice
+.include benches/column_tb.spice
 .include benches/pixel_tb.spice
 
 * inject 1 ke- with a 1 ns falling step at 20 ns, AC input for .noise

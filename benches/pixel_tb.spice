@@ -1,56 +1,12 @@
-* Pixel testbench fixture
-
-.param cdet=100f ileak=0 dvth=12m trim=16
-.param cinj_w=1.8 cinj_l=1.8
-.param cinj={cap_carea*cinj_w*cinj_l + 40e-18*2*(cinj_w+cinj_l)}
-.param qe=1.602177e-19 vinj_rest=1.0
-
-* bias currents from the column
-.param ib_csa=4u ib_cas=2u ib_fb=30n ib_lp=15n ib_fbk=4u
-.param ib_pc=0.1u ib_cmp=0.5u ib_dac=12n ib_br=2.9n
-
-* supplies, the pixel apart so that its current can be read
-.param supply_start=1 supply_ramp=1n
-VDDP vddp 0 PWL(0 {vdd*supply_start} {supply_ramp} {vdd})
-VDDB vddb 0 PWL(0 {vdd*supply_start} {supply_ramp} {vdd})
-
-* column bias
-IBCSA vbp_csa 0 {ib_csa}
-IBCAS vddb vcas {ib_cas}
-IBFB vbp_fb 0 {ib_fb}
-IBLP vddb vbn_lp {ib_lp}
-IBFBK vddb vfbk {ib_fbk}
-IBPC vbp_pc 0 {ib_pc}
-IBCMP vbp_cmp 0 {ib_cmp}
-IBDAC vbp_dac 0 {ib_dac}
-IBBR vddb vbr {ib_br}
-XBIAS vbp_csa vcas vbp_fb vbn_lp vfbk vbp_pc vbp_cmp vbp_dac vref vbr vddb 0 pixel_bias
-
-* global threshold stacked on VREF
-VDVTH vth_src vref {dvth}
-RVTH vth_src vth 1k
+* Pixel in the column fixture
 
 * detector, leakage drawn out of IN
 CDET in 0 {cdet}
 ILEAK in 0 {ileak}
-
-* static trim code through the column drivers
-VTRIM4 trim4_src 0 {vdd*floor(trim/16)}
-VTRIM3 trim3_src 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
-VTRIM2 trim2_src 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
-VTRIM1 trim1_src 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
-VTRIM0 trim0_src 0 {vdd*(trim-2*floor(trim/2))}
-RTRIM4 trim4_src trim4 1k
-RTRIM3 trim3_src trim3 1k
-RTRIM2 trim2_src trim2 1k
-RTRIM1 trim1_src trim1 1k
-RTRIM0 trim0_src trim0 1k
 
 * device under test
 XDUT in inj hit trim4 trim3 trim2 trim1 trim0 vth
 + vbp_csa vcas vbp_fb vbn_lp vfbk vbp_pc vbp_cmp vbp_dac vref vbr vddp 0 pixel
 
 * first counter stage, the load on HIT
-VRSTB rstb_src 0 PWL(0 0 0.5u 0 0.501u {vdd})
-RRSTB rstb_src rstb 1k
 XCNT0 cnt0 cnt0_n hit cnt0_n rstb vddb 0 sg13g2_dfrbp_1

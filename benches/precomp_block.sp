@@ -1,10 +1,11 @@
 Precomparator block
-.include benches/pixel_tb.spice
+.include benches/column_tb.spice
 
-* Pixel with the preamplifier replaced by the INJ driver. The driver stands
-* for the preamplifier output and reaches OUT through 20 kOhm. The VFBK load
-* stands for the line and the feedback pair's gate.
-.subckt pixel IN INJ HIT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTH
+* Precomparator, DAC and comparator, the preamplifier replaced by the INJ
+* driver. The driver stands for the preamplifier output and reaches OUT
+* through 20 kOhm. The VFBK load stands for the line and the feedback
+* pair's gate.
+.subckt precomp_fixture IN INJ HIT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTH
 + VBP_CSA VCAS VBP_FB VBN_LP VFBK VBP_PC VBP_CMP VBP_DAC VREF VBR VDD VSS
 RDRV INJ OUT 20k
 RIN IN VSS 1meg
@@ -16,7 +17,12 @@ XWVFBK VFBK VSS cparasitic c=5f
 XWOUTP OUTP VSS cparasitic c=2f
 XWOUTN OUTN VSS cparasitic c=2f
 XWHIT HIT VSS cparasitic c=3f
-.ends pixel
+.ends precomp_fixture
+
+* fixture in place of the pixel, the first counter stage on HIT
+XDUT in inj hit trim4 trim3 trim2 trim1 trim0 vth
++ vbp_csa vcas vbp_fb vbn_lp vfbk vbp_pc vbp_cmp vbp_dac vref vbr vddp 0 precomp_fixture
+XCNT0 cnt0 cnt0_n hit cnt0_n rstb vddb 0 sg13g2_dfrbp_1
 
 * 20 ke- preamplifier pulse: clipped at 0.6 V, then the 15 nA discharge of
 * Cf (4.1 fF) brings it back 214 ns after the edge

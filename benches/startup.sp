@@ -1,5 +1,6 @@
 Pixel start-up
 .include circuits/pixel.spice
+.include benches/column_tb.spice
 .include benches/pixel_tb.spice
 
 * supplies from zero in 10 us

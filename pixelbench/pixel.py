@@ -124,6 +124,7 @@ def single_pixel_bench(name, measure):
     def bench(figures):
         pixel = Pixel(Setup.from_environment(), name)
         patiently(pixel, lambda attempt: measure(pixel, attempt), LONGEST_WINDOW, figures)
+        figures.add("pixel_extracted", pixel.simulator.extracted, 0)
         figures.add("transients", pixel.runs, 0)
         figures.add("cpu_s", pixel.cpu, 1)
 

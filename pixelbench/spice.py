@@ -208,6 +208,33 @@ def extract_subcircuits(library_text, names):
     return "\n".join("\n".join(found[name]) for name in sorted(found)) + "\n"
 
 
+def pixel_definition(netlist, schematic):
+    """The text that defines `pixel` for a run, and whether the netlist holds it.
+
+    A netlist that already defines `pixel` holds the drawn and extracted
+    pixel, which the schematic must never replace, since ngspice keeps the
+    last definition of a subcircuit without a warning.
+    """
+    if "pixel" in defined_subcircuits(netlist):
+        return "", True
+    if "pixel" not in defined_subcircuits(schematic):
+        raise BenchError("circuits/pixel.spice does not define pixel")
+    return schematic, False
+
+
+def refuse_redefinitions(texts):
+    """Fail where any subcircuit is defined twice across the files of a run."""
+    seen = {}
+    for name, text in texts.items():
+        for line in join_continuations(text):
+            if not line.lower().startswith(".subckt"):
+                continue
+            cell = line.split()[1].lower()
+            if cell in seen:
+                raise BenchError(f"subcircuit {cell} is defined in {seen[cell]} and again in {name}")
+            seen[cell] = name
+
+
 def cpu_seconds():
     """CPU time of this process and its finished children."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -269,23 +296,25 @@ class Simulator:
         self.runs = 0
         self.cpu = 0.0
 
-        # Copy the corner, the blocks, the pixel and the testbench fixture into
+        # Copy the corner, the netlist, the pixel and the testbench fixture into
         # the folder, so that every run of a search sees the same netlist.
-        sources = {
-            "pixel.spice": setup.root / "circuits" / "pixel.spice",
-            "pixel_tb.spice": setup.root / "benches" / "pixel_tb.spice",
-        }
-        for path in sources.values():
+        fixture = {}
+        for file_name, folder in (("pixel.spice", "circuits"), ("column_tb.spice", "benches"), ("pixel_tb.spice", "benches")):
+            path = setup.root / folder / file_name
             if not path.is_file():
                 raise BenchError(f"{path} is missing: run the bench from the project root")
+            fixture[file_name] = path.read_text()
         texts = {
             "header.spice": nominal_header(setup.header) if nominal else setup.header,
             "cells.spice": setup.netlist,
         }
-        texts.update({name: path.read_text() for name, path in sources.items()})
+        pixel, self.extracted = pixel_definition(setup.netlist, fixture.pop("pixel.spice"))
+        texts["pixel.spice"] = pixel
+        texts.update(fixture)
+        report(f"{name}: pixel {'extracted, from the netlist' if self.extracted else 'from the schematic circuits/pixel.spice'}")
 
         # add the kit cells that the fixture loads
-        wiring = texts["pixel.spice"] + texts["pixel_tb.spice"]
+        wiring = texts["pixel.spice"] + texts["column_tb.spice"] + texts["pixel_tb.spice"]
         needed = used_subcircuits(wiring) - defined_subcircuits(wiring + setup.netlist)
         kit_names = {name for name in needed if name.startswith("sg13g2_")}
         library = kit_root(texts["header.spice"]) / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -293,7 +322,8 @@ class Simulator:
             raise BenchError(f"the kit's standard cell netlist {library} is missing")
         texts["kit.spice"] = extract_subcircuits(library.read_text(), kit_names) if kit_names else ""
 
-        order = ["header.spice", "cells.spice", "kit.spice", "pixel.spice", "pixel_tb.spice"]
+        order = ["header.spice", "cells.spice", "kit.spice", "pixel.spice", "column_tb.spice", "pixel_tb.spice"]
+        refuse_redefinitions({name: texts[name] for name in order})
         for name in order:
             (self.folder / name).write_text(texts[name])
         self.includes = [self.folder / name for name in order]

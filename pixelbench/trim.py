@@ -81,6 +81,7 @@ def bench(figures):
     pixel = Pixel(setup, "sample", window=nominal.window, dvth=dvth, trim=UNTRIMMED_CODE)
     patiently(pixel, lambda attempt: measure_trim(pixel, TARGET, attempt), LONGEST_WINDOW, figures)
 
+    figures.add("pixel_extracted", pixel.simulator.extracted, 0)
     runs = nominal.runs + pixel.runs
     figures.add("transients", runs, 0)
     figures.add("cpu_per_transient_s", (nominal.cpu + pixel.cpu) / runs, 2)

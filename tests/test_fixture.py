@@ -76,7 +76,7 @@ def test_leakage_is_drawn_out_of_in():
 
 # injection capacitor shared by pixel and fixture
 def test_fixture_cinj_matches_pixel():
-    names = parameters(ROOT / "benches/pixel_tb.spice")
+    names = parameters(ROOT / "benches/column_tb.spice")
     card = next(card for card in cards(ROOT / "circuits/pixel.spice") if card.upper().startswith("XCINJ"))
     width = spice_number(re.search(r"w=(\S+)", card)[1]) * 1e6
     length = spice_number(re.search(r"l=(\S+)", card)[1]) * 1e6
@@ -90,7 +90,7 @@ def test_decks_inject_on_falling_edges_and_return_slowly():
     cases = injection_cards()
     assert cases, "no deck has a PWL injection"
     for deck, card in cases:
-        names = parameters(ROOT / "benches/pixel_tb.spice", deck)
+        names = parameters(ROOT / "benches/column_tb.spice", deck)
         points = pwl(card, names)
         print(f"{deck.name}: {len(points)} PWL points")
         for (start, low), (end, high) in zip(points, points[1:]):
@@ -102,7 +102,7 @@ def test_decks_inject_on_falling_edges_and_return_slowly():
 
 
 def test_injected_charge_is_cinj_times_step():
-    names = parameters(ROOT / "benches/pixel_tb.spice", ROOT / "benches/function.sp")
+    names = parameters(ROOT / "benches/column_tb.spice", ROOT / "benches/function.sp")
     card = next(card for deck, card in injection_cards() if deck.name == "function.sp")
     levels = [value for _, value in pwl(card, names)]
     steps = [high - low for high, low in zip(levels, levels[1:]) if high - low > 1e-6]

@@ -5,13 +5,16 @@ import pytest
 from pixelbench.spice import (
     BenchError,
     Setup,
+    Simulator,
     check_log,
     defined_subcircuits,
     extract_subcircuits,
     header_vdd,
     kit_root,
     nominal_header,
+    pixel_definition,
     read_wrdata,
+    refuse_redefinitions,
     used_subcircuits,
 )
 
@@ -194,3 +197,66 @@ def test_setup_refuses_a_missing_header(tmp_path):
     environ["SIGNOFF_HEADER"] = str(tmp_path / "gone.spice")
     with pytest.raises(BenchError):
         Setup.from_environment(environ)
+
+
+# pixel definition for a run
+
+SCHEMATIC_PIXEL = ".subckt pixel IN OUT\nXCSA IN OUT csa\n.ends pixel\n"
+EXTRACTED_PIXEL = ".subckt pixel IN OUT\nX0 OUT IN 0 0 sg13_lv_nmos w=1u l=1u\n.ends\n"
+
+
+def test_drawn_pixel_is_taken_from_the_netlist():
+    text, extracted = pixel_definition(".subckt csa IN OUT\n.ends\n" + EXTRACTED_PIXEL, SCHEMATIC_PIXEL)
+    assert extracted
+    assert text == ""
+
+
+def test_schematic_pixel_without_a_drawn_one():
+    text, extracted = pixel_definition(".subckt csa IN OUT\n.ends\n", SCHEMATIC_PIXEL)
+    assert not extracted
+    assert text == SCHEMATIC_PIXEL
+
+
+def test_schematic_without_pixel_fails():
+    with pytest.raises(BenchError):
+        pixel_definition("", ".subckt csa IN OUT\n.ends\n")
+
+
+def test_second_definition_is_refused():
+    with pytest.raises(BenchError, match="pixel"):
+        refuse_redefinitions({"cells.spice": EXTRACTED_PIXEL, "pixel.spice": SCHEMATIC_PIXEL})
+
+
+def test_redefinition_inside_one_file_is_refused():
+    with pytest.raises(BenchError, match="csa"):
+        refuse_redefinitions({"cells.spice": ".subckt csa A\n.ends\n.SUBCKT CSA A\n.ends\n"})
+
+
+def test_distinct_definitions_pass():
+    refuse_redefinitions({"cells.spice": ".subckt csa A\n.ends\n", "pixel.spice": SCHEMATIC_PIXEL})
+
+
+def simulator_with(tmp_path, cases, netlist):
+    from conftest import ROOT
+
+    header = (cases / "header_tt_sample.spice").read_text()
+    setup = Setup(root=ROOT, folder=tmp_path, header=header, netlist=netlist, vdd=1.2, corner="tt", seed="3")
+    return Simulator(setup, "walk")
+
+
+def test_simulator_runs_the_drawn_pixel(tmp_path, cases):
+    simulator = simulator_with(tmp_path, cases, EXTRACTED_PIXEL)
+    assert simulator.extracted
+    assert (tmp_path / "walk" / "pixel.spice").read_text() == ""
+    assert "sg13_lv_nmos w=1u" in (tmp_path / "walk" / "cells.spice").read_text()
+
+
+def test_simulator_falls_back_to_the_schematic(tmp_path, cases):
+    simulator = simulator_with(tmp_path, cases, ".subckt csa IN OUT\n.ends\n")
+    assert not simulator.extracted
+    assert "XCSA" in (tmp_path / "walk" / "pixel.spice").read_text()
+
+
+def test_simulator_refuses_a_netlist_with_two_pixels(tmp_path, cases):
+    with pytest.raises(BenchError):
+        simulator_with(tmp_path, cases, EXTRACTED_PIXEL + SCHEMATIC_PIXEL)
