@@ -10,8 +10,10 @@ VINJ inj_src 0 PWL(0 0 20u {vinj_rest})
 RINJ inj_src inj 50
 
 .control
-save v(xdut.out) v(xdut.xpc.inp) v(xdut.xpc.inn) v(hit) v(vddp)
-tran 20n 400u
+save v(xdut.out) v(xdut.xpc.inp) v(xdut.xpc.inn) v(hit) v(vddp) v(vfbk) v(vref) v(vth)
+* Cap the step at 200 ns, because a longer one stopped the supply ramp at
+* ff_hot with a timestep too small on the comparator's bias line.
+tran 20n 400u 0 200n
 
 * final levels at the end of the run
 meas tran out_final find v(xdut.out) at=399u
@@ -30,7 +32,24 @@ let inp_last = vecmax(inp_out*time)
 let inn_last = vecmax(inn_out*time)
 let hit_last = vecmax(hit_high*time)
 let settle = max(max(out_last, inp_last), max(inn_last, hit_last)) - t95
-let settle_us = settle*1e6
+
+* Judge the state reached: OUT at the baseline, the precomparator inputs at
+* their references and HIT low. A pixel stuck anywhere else has not settled
+* within the run, so its settling time is the whole run after the ramp.
+meas tran vfbk_final find v(vfbk) at=399u
+meas tran vref_final find v(vref) at=399u
+meas tran vth_final find v(vth) at=399u
+meas tran hit_final find v(hit) at=399u
+let out_offset_mv = (out_final - vfbk_final)*1e3
+let inp_offset_mv = (inp_final - vref_final)*1e3
+let inn_offset_mv = (inn_final - vth_final)*1e3
+let state_wrong = (abs(out_offset_mv) gt 50) + (abs(inp_offset_mv) gt 20)
+let state_wrong = state_wrong + (abs(inn_offset_mv) gt 20) + (hit_final gt vsup/2)
+let settle_us = max(settle, (state_wrong gt 0)*(400u - t95))*1e6
+echo "out_offset_mv = $&out_offset_mv"
+echo "inp_offset_mv = $&inp_offset_mv"
+echo "inn_offset_mv = $&inn_offset_mv"
+echo "state_wrong = $&state_wrong"
 echo "settle_us = $&settle_us"
 .endc
 .end

@@ -39,7 +39,9 @@ XCLP NLP VSS cap_cmim w=6u l=6u
 * master's noise on this line cost 5 e- of ENC at ff_hot.
 XDF VBP_FB VDD cap_cmim w=14u l=14u
 
-* low-pass line and baseline to VSS
-XDL VBN_LP VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Decouple the baseline to VSS. VBN_LP gets no decoupling: its 15 nA
+* replica could not slew a local cap, which held the low pass off for
+* 100 us after power-up at ff_hot, and its noise is filtered by the low
+* pass itself.
 XDK VFBK VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends feedback
