@@ -44,6 +44,7 @@ RTRIM2 trim2_src trim2 1k
 RTRIM1 trim1_src trim1 1k
 RTRIM0 trim0_src trim0 1k
 
-* counter reset
-VRSTB rstb_src 0 PWL(0 0 0.5u 0 0.501u {vdd})
+* counter reset, released at reset_time
+.param reset_time=0.5u
+VRSTB rstb_src 0 PWL(0 0 {reset_time} 0 {reset_time+1n} {vdd})
 RRSTB rstb_src rstb 1k

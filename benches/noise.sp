@@ -10,10 +10,11 @@ RINJ inj_src inj 50
 
 .control
 
-* integrate the output noise
-noise v(xdut.outp, xdut.outn) VINJ dec 20 1k 10G
+* integrate the output noise, and keep each source's share
+noise v(xdut.outp, xdut.outn) VINJ dec 20 1k 10G 1000
 setplot noise2
 let noise_uv = onoise_total*1e6
+print all > noise_contributions.txt
 
 * measure the peak of the 1 ke- response
 save v(xdut.outp) v(xdut.outn) v(xdut.out)

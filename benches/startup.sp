@@ -3,17 +3,17 @@ Pixel start-up
 .include benches/column_tb.spice
 .include benches/pixel_tb.spice
 
-* supplies from zero in 10 us
-.param supply_start=0 supply_ramp=10u
+* Ramp the supplies from zero in 10 us, and release the counter's reset
+* after the ramp, because a reset driven above the flip-flop's own supply
+* stopped the run with a timestep too small.
+.param supply_start=0 supply_ramp=10u reset_time=20u
 
 VINJ inj_src 0 PWL(0 0 20u {vinj_rest})
 RINJ inj_src inj 50
 
 .control
 save v(xdut.out) v(xdut.xpc.inp) v(xdut.xpc.inn) v(hit) v(vddp) v(vfbk) v(vref) v(vth)
-* Cap the step at 200 ns, because a longer one stopped the supply ramp at
-* ff_hot with a timestep too small on the comparator's bias line.
-tran 20n 400u 0 200n
+tran 20n 400u
 
 * final levels at the end of the run
 meas tran out_final find v(xdut.out) at=399u

@@ -14,7 +14,7 @@ XM2 DRAIN VCAS N1 VSS sg13_lv_nmos w=6u l=0.2u ad=2.04p as=2.04p pd=12.68u ps=12
 * load, 2u/4u mirror of the 4 uA master: strong inversion keeps its gm at a
 * sixth of the input device's. VDSAT is 0.31 V at ss_cold, and OUT still
 * reaches 0.5 V above its 10 nA baseline there.
-XM3 DRAIN VBP_CSA VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM3 DRAIN VBL VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * Separate the drains from OUT with about 390 Ohm, so that the loop can be
 * probed at OUT in simulation. Its pole with the OUT load is near 20 GHz.
@@ -24,9 +24,13 @@ XRO DRAIN OUT VSS rppd w=0.5u l=0.5u
 * inside the swing at ss_cold
 XCF IN OUT cap_cmim w=1.6u l=1.6u
 
-* Decouple the bias lines to the rails that they are referenced to, so
-* that a step of the pixel's own supply leaves the load's VGS unchanged.
-* VBP_CSA runs in strong inversion, so a 5u/5u PMOS is well inverted.
-XDP VBP_CSA VDD VDD VDD sg13_lv_pmos w=5u l=5u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+* Filter the load's gate line to the pixel's own VDD, so that a step of the
+* pixel's supply leaves the load's VGS unchanged for microseconds. The
+* column master alone drives the line through about 25 kOhm, which let the
+* load current follow a 10 mV step within 10 ns and fire HIT at 1 ke-. The
+* 0.15u/20u PMOS, held on by VSS, adds about 11 MOhm (3 us with the 5u/5u
+* PMOS, which runs in strong inversion and so gives about 0.3 pF).
+XRL VBP_CSA VSS VBL VDD sg13_lv_pmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XDP VBL VDD VDD VDD sg13_lv_pmos w=5u l=5u ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XDC VCAS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends csa

@@ -5,7 +5,7 @@
 * tail IK, 1:1 mirror of the 30 nA master. 0.15u/6u runs in strong
 * inversion, so the half of its noise that reaches IN is well under shot
 * noise. At ss and 1.14 V it keeps only 0.12 V and IK falls 5 to 9%.
-XMT TAIL VBP_FB VDD VDD sg13_lv_pmos w=0.15u l=6u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMT TAIL VBF VDD VDD sg13_lv_pmos w=0.15u l=6u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * pair, OUT against the baseline VFBK. 0.15u/8u runs IK/2 in moderate
 * inversion: the lower gm slows the small-signal decay, which raises the
@@ -34,10 +34,13 @@ XMR7 NR6 VBN_LP NR7 VSS sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u 
 XMR8 NR7 VBN_LP NLP VSS sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XCLP NLP VSS cap_cmim w=6u l=6u
 
-* Decouple the tail line with a MIM cap, 14u x 14u is about 0.3 pF. Its
-* master sits in weak inversion, where a MOS cap gives little, and the
-* master's noise on this line cost 5 e- of ENC at ff_hot.
-XDF VBP_FB VDD cap_cmim w=14u l=14u
+* Filter the tail line to the pixel's own VDD with a MIM cap, 14u x 14u
+* or about 0.3 pF, behind an 11 MOhm PMOS held on by VSS. The master sits
+* in weak inversion, where a MOS cap gives little, and its noise on this
+* line cost 5 e- of ENC at ff_hot. Without the series device a 20 mV step
+* of the pixel's supply moved IK within 0.4 us, as a leakage step would.
+XRF VBP_FB VSS VBF VDD sg13_lv_pmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XDF VBF VDD cap_cmim w=14u l=14u
 
 * Decouple the baseline to VSS. VBN_LP gets no decoupling: its 15 nA
 * replica could not slew a local cap, which held the low pass off for
