@@ -2,21 +2,31 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS := signoff/pixel.toml
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CONFIGS := signoff/pixel.toml signoff/pixel_layout.toml
+CROSSINGS := ss_hot_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all function test unit signoff blocks clean
+.PHONY: all function test unit layout signoff blocks crossings noise-terms clean
 
 all: function
 
 # whole pixel at the typical corner, hit count and ToT
-function:
+function: layout
 	$(SIGNOFF) sim signoff/pixel.toml function --corner tt
 
-# unit tests of the measurement code, then every configuration
-test: unit signoff
+# unit tests of the measurement code, the layout, then every configuration
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# draw the pixel into build/layout
+layout:
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pixel.tcl > magic.log 2>&1 \
+		|| { tail -n 20 magic.log; exit 1; }
+	@test -s build/layout/pixel.gds || { echo "layout: build/layout/pixel.gds was not written"; exit 1; }
 
 signoff:
 	@mkdir -p build
@@ -30,6 +40,16 @@ signoff:
 # block benches at every corner, outside CI
 blocks:
 	$(SIGNOFF) sim -j 8 --out build/signoff/blocks signoff/pixel.toml feedback_block precomp_block comparator_block --corner tt,ss_cold,ff_hot
+
+# crossing corners and the trim range at ss_cold, outside CI
+crossings: layout
+	$(SIGNOFF) sim -j 8 --out build/signoff/crossings signoff/crossings.toml \
+		feedback_block precomp_block comparator_block loop noise startup function supply --corner $(CROSSINGS)
+	$(SIGNOFF) sim -j 8 --out build/signoff/trim_cold signoff/pixel.toml trim --corner ss_cold
+
+# ENC by block on the schematic at ff_hot, outside CI
+noise-terms:
+	$(SIGNOFF) sim --schematic --out build/signoff/noise_terms signoff/pixel.toml noise_terms --corner ff_hot
 
 clean:
 	rm -rf build

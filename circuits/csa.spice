@@ -31,6 +31,6 @@ XCF IN OUT cap_cmim w=1.6u l=1.6u
 * 0.15u/20u PMOS, held on by VSS, adds about 11 MOhm (3 us with the 5u/5u
 * PMOS, which runs in strong inversion and so gives about 0.3 pF).
 XRL VBP_CSA VSS VBL VDD sg13_lv_pmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XDP VBL VDD VDD VDD sg13_lv_pmos w=5u l=5u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XDC VCAS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XDP VDD VBL VDD VDD sg13_lv_pmos w=5u l=5u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XDC VSS VCAS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends csa

@@ -34,5 +34,5 @@ XLP OUTP OUTP VSS VSS sg13_lv_nmos w=0.26u l=11u ad=0.088p as=0.088p pd=1.2u ps=
 XLN OUTN OUTN VSS VSS sg13_lv_nmos w=0.26u l=11u ad=0.088p as=0.088p pd=1.2u ps=1.2u
 
 * tail line to the pixel's VDD
-XDP VBP_PC VDD VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XDP VDD VBP_PC VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends precomp

@@ -66,5 +66,5 @@ XSP4 OUTP TRIM4 S4 VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u 
 XSD OUTP VSS S16 VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * unit line to the pixel's VDD
-XDP VBP_DAC VDD VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XDP VDD VBP_DAC VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends trim_dac
