@@ -63,6 +63,49 @@ Slow transients
    iteration, and a 0.5 ns step limit gave about 2,300 iterations per
    microsecond. A 10 ns step limit is three times faster.
 
+Bias decoupling and supply steps
+--------------------------------
+
+Decoupling devices connected as off transistors
+   The first MOS decoupling devices were written with the bias line on the
+   drain and the rail on the gate, since the kit's pin order is drain, gate,
+   source, body. Each was an off transistor with a few fF of junction, and
+   no capacitor. The fault came to light while the trim DAC was drawn. Each
+   now has its gate on the line and drain, source and body on the rail.
+
+Low-pass line held off at power-up
+   A MOS capacitor on VBN_LP held the feedback's low pass off for about
+   100 us after the supply ramp at ff_hot, because the line's 15 nA replica
+   could not slew it, and ``startup`` grew from 74 to 193 us. VBN_LP has no
+   decoupling, and the low pass filters the master's noise on it anyway.
+
+False hits on a step of the pixel's supply
+   With the bias lines decoupled to the pixel's VDD alone, a 10 mV step of
+   that supply still fired HIT at a 1 ke- threshold (``supply``). The
+   column master drives VBP_CSA through about 25 kOhm, so the local
+   capacitor held the load's VGS for only about 10 ns. The load current then
+   moved by about 10%, which the preamplifier answers like a charge of
+   2 to 3 ke-. A 0.15u/20u PMOS held on by VSS (about 11 MOhm) now sits in
+   series with VBP_CSA and with VBP_FB, in front of the local capacitors, so
+   the currents follow a supply step over microseconds, as slowly as a
+   leakage change. ``supply`` then shows no firing for 10 mV either way at
+   every corner. A 20 mV downward step still fires at tt and ff_hot after
+   about 1.5 us: the feedback tail sits near weak inversion, so a lasting
+   20 mV between the pixel's VDD and the column's changes IK by about 20%,
+   and the baseline follows it faster than the precomparator's high pass.
+   Only a bias referenced to the pixel's own supply, or sent as a current,
+   would remove that, and the bench prints the 20 mV result beside its row.
+   The series elements also filter the masters' noise, and the column's
+   share of the ENC at ff_hot fell from 38 to 19 e- (``noise_terms`` on
+   the schematic).
+
+Counter reset driven above its supply
+   ``startup`` stopped with a timestep too small during the supply ramp at
+   ss_cold and ff_hot, on nodes that moved from run to run. The counter
+   flip-flop's reset was driven to the full supply at 0.5 us, while the
+   ramped supply was still near zero. The fixture now releases the reset at
+   ``reset_time``, which ``startup`` sets after the ramp.
+
 Precomparator and trim DAC
 --------------------------
 
@@ -127,6 +170,17 @@ Mirror offset dominated the spread
    10 ns share of the walk (``comparator_block``). The walk row is met
    (15 to 20 ns), so the target stays open as a design item.
 
+Walk less sensitive to X than expected
+   The review expected about 1.3 fF of drawn wiring on X to add 5 ns of
+   walk at ff_hot. With estimated loads of 1.3 fF on X and 1 fF on D1 and
+   Y, ``walk`` at ff_hot went from 19.9 to 20.8 ns. At ff_hot about 13 ns
+   of the walk passes before the precomparator's output crosses the trip
+   point, and the comparator adds about 7 ns, so a scratch sweep gave only
+   0.41 ns per fF on X and 0.15 ns per fF on Y. No device was resized, and
+   the walk is 19.0, 20.6 and 20.8 ns at tt, ss_cold and ff_hot on the
+   schematic. The drawn comparator extracts 1.2 fF on X, 3.5 fF on D1 and
+   1.3 fF on Y.
+
 Counter flip-flops in the wrong state
    In ``function`` the kit flip-flops of the ripple counter toggled within
    one 2 ns step at the start of HIT's falling edge, while HIT was still
@@ -135,6 +189,43 @@ Counter flip-flops in the wrong state
    cause was the solver landing the bistable in its other state over a
    coarse step. The deck now sets ``reltol=1e-5`` with a 5 ns step limit,
    which counts correctly at all three corners in about 50 s.
+
+Layout
+------
+
+Generator cells placed in batch
+   ``magic::gencell`` failed in batch with "Box tool must be present", and
+   ``gencell_makecell`` changes the edit cell, so devices placed straight
+   after it landed in the wrong cell. Each block script now generates its
+   devices first, then opens its cell and places them with ``getcell``.
+
+Resistor missing in LVS
+   Magic writes rppd without EXTBlock (GDS 111/0), and LVS then finds no
+   resistor. ``make layout`` adds EXTBlock over every rppd body after Magic
+   has written the GDS. A DRC style switch before the GDS was written also
+   dropped the resistor's pSD, so the script writes the GDS first.
+
+Cf below the generator's minimum
+   The cap_cmim generator refuses sizes under 2 um, which is its own limit.
+   The 1.6 um Cf is drawn with ``wmin 1.14 lmin 1.14``, the kit's MIM.a.
+
+Trim DAC units grouped by bit
+   A unit row with the MSB's units spread over both halves needed long S
+   tracks side by side, which coupled 33 fF between S nets and 3.2 fF
+   between OUTP and OUTN, and halved the precomparator's output bandwidth
+   (14.6 to 6.5 MHz at tt). Each bit's units now stand together, the small
+   groups next to the switches, and the bandwidth is 11.6 MHz. A gradient
+   along the 18 um row is well below the 4% random mismatch of one unit.
+
+Dummies kept by LVS
+   The DAC's end dummies share the units' gate line, so their gates are on
+   VBP_DAC, and with drain and source on VDD the LVS kept them as devices.
+   Their drain and source are on VBP_DAC too, so that all three terminals
+   share one net and the LVS drops them.
+
+Precomparator outputs coupled
+   The two stacked diode loads coupled 2.2 fF between OUTP and OUTN. A VSS
+   Metal1 shield between them brought it to 0.9 fF.
 
 Measurement code
 ----------------
@@ -152,3 +243,12 @@ Late firings
    quiet run could not prove that a charge was below threshold. When HIT
    fires late in a window, the window doubles (up to 3.2 us) and the search
    repeats.
+
+Two definitions of the pixel
+   The command benches included the netlist and then their own copy of
+   ``circuits/pixel.spice``. ngspice 45 keeps the first definition of a
+   subcircuit and ignores a later one with only a warning ("redefinition of
+   .subckt a, ignored", checked with a two-line deck), so which pixel ran
+   depended on the include order. The benches now take ``pixel`` from the
+   netlist when it defines one and refuse any second definition, and each
+   prints ``pixel_extracted``.

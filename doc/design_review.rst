@@ -137,3 +137,51 @@ Findings of the second review
      - ``trim`` fails when threshold(31) is not above threshold(0).
        ``tests/test_benches.py`` has a reversed DAC that must fail. The
        behavioural pixel of the logic bench must use the same sign (not yet).
+
+Findings of the review of the drawn pixel
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - The command benches included the netlist and then their own copy of
+       ``circuits/pixel.spice``. Once ``pixel`` is drawn, ngspice would keep
+       one of the two definitions without an error, so walk, leakage and
+       trim could simulate the schematic while the row says extracted. The
+       block decks defined a stub subcircuit named ``pixel``.
+     - Binding rows reported as extracted when they are not
+     - A command bench takes ``pixel`` from the netlist when the netlist
+       defines it, adds the schematic only when it does not, and refuses
+       any subcircuit defined twice. The block decks define
+       ``precomp_fixture`` and ``comparator_fixture``.
+     - ``tests/test_spice.py`` assembles a run with a drawn ``pixel`` in the
+       netlist, with none, and with two. Each command bench prints
+       ``pixel_extracted`` and names the netlist in its log.
+   * - A planted fault in a block's schematic cannot move a row that runs
+       on the drawn pixel, and a patch to the layout script changes nothing
+       unless the fault's build reruns it.
+     - Faults test nothing or fail sign-off
+     - The first circuit fault sits in ``pixel_bias``, which stays a
+       schematic. The layout fault's build reruns ``make layout``.
+     - The ``[[fault]]`` entries of ``signoff/pixel.toml`` and
+       ``signoff/pixel_layout.toml``, each shown to fail its row without a
+       crash. The fault that moves the model's figure is not yet built
+       (model).
+   * - A model with a tanh discharge of (IK - Ileak)/2 and a memoryless
+       comparator gives about 110 ns of ToT at 10 ke-, against 152 to
+       190 ns on the transistors.
+     - Row model_tot fails
+     - The discharge is fitted to a DC sweep of the feedback block, and the
+       comparator gets a lag fitted to its block bench.
+     - Not yet: the model and its bench.
+   * - The walk at ff_hot was 19.9 ns with no wire load on the comparator's
+       inner nodes, and about 1.3 fF of drawn wiring on X was expected to
+       take it to 25 ns.
+     - Walk limit missed on extraction
+     - Estimated loads on X, D1 and Y, and a walk of at most 22 ns at
+       ff_hot on the schematic before drawing. The mirror sits under the
+       pair.
+     - ``walk`` at every corner on the schematic with the loads (19.0,
+       20.6 and 20.8 ns at tt, ss_cold and ff_hot), then on the extracted
+       pixel in ``signoff/pixel.toml``.
