@@ -21,12 +21,17 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# draw the pixel into build/layout
+# draw the pixel into build/layout, then add the EXTBlock that Magic leaves out
 layout:
 	@rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pixel.tcl > magic.log 2>&1 \
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pixel.tcl < /dev/null > magic.log 2>&1 \
 		|| { tail -n 20 magic.log; exit 1; }
-	@test -s build/layout/pixel.gds || { echo "layout: build/layout/pixel.gds was not written"; exit 1; }
+	@test -s build/layout/pixel.gds || { tail -n 20 build/layout/magic.log; echo "layout: build/layout/pixel.gds was not written"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/pixel.gds
+
+# plot the pixel for the datasheet
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/pixel.gds doc/pixel_layout.png
 
 signoff:
 	@mkdir -p build

@@ -42,10 +42,12 @@ XMDAC VBP_DAC VBP_DAC VDD VDD sg13_lv_pmos w=1.2u l=4u ng=4 ad=0.228p as=0.318p 
 * VREF as their source. XMREF sinks a copy of ib_br from VREF, so the replica
 * sets VREF one element VGS below VBR, and each element carries 1/100 of
 * ib_br at VDS = 0. VREF draws no DC current in the pixels. XMBR and XMREF
-* are long so that the copy holds within a few percent with XMREF's drain
-* at VREF, 0.09 V at ss_cold.
-XMBR VBR VBR VSS VSS sg13_lv_nmos w=0.3u l=8u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMREF VREF VBR VSS VSS sg13_lv_nmos w=0.3u l=8u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* are long so that the copy holds with XMREF's drain at VREF. Their W/L of
+* 1/267 sets VBR, and so VREF, about 75 mV higher than a 0.3u/8u pair did,
+* because at ss, 85 C and 1.14 V the precomparator pair's drains sat only
+* 66 mV below its tail, its gain fell to 1.2 and the walk grew to 27 ns.
+XMBR VBR VBR VSS VSS sg13_lv_nmos w=0.15u l=40u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMREF VREF VBR VSS VSS sg13_lv_nmos w=0.15u l=40u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMRE NRD VBR VREF VSS sg13_lv_nmos w=15u l=5u ng=100 ad=2.85p as=2.895p pd=53u ps=53.9u
 
 * Power-up hold. The elements recover from a positive step at only UT/tau,
