@@ -27,8 +27,4 @@ XMIN HIT Y VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=
 
 * tail line to the pixel's VDD
 XDP VDD VBP_CMP VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* estimated wire loads
-XWX X VSS cparasitic c=1.3f
-XWD1 D1 VSS cparasitic c=1f
-XWY Y VSS cparasitic c=1f
 .ends comparator

@@ -13,11 +13,4 @@ XPC OUT VFBK VREF VTH VBR VBP_PC OUTP OUTN VDD VSS precomp
 XDAC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBP_DAC OUTP OUTN VDD VSS trim_dac
 XCMP OUTP OUTN VBP_CMP HIT VDD VSS comparator
 
-* estimated wire loads
-XWIN IN VSS cparasitic c=3f
-XWOUT OUT VSS cparasitic c=4f
-XWOUTP OUTP VSS cparasitic c=2f
-XWOUTN OUTN VSS cparasitic c=2f
-XWHIT HIT VSS cparasitic c=3f
-XWINJ INJ VSS cparasitic c=2f
 .ends pixel

@@ -57,7 +57,7 @@ proc draw_precomp {} {
     set dummy [magic::gencell_makecell $pmos w 1 l 1 botc 0 viasrc 0 viadrn 0 viagate 0]
     set tail [magic::gencell_makecell $pmos w 3.5 l 2 nf 2 botc 0 viagate 0 polycov 80]
     set decap [magic::gencell_makecell $pmos w 2 l 2 botc 0 viasrc 0 viadrn 0 viagate 0 polycov 70]
-    set load [magic::gencell_makecell $nmos w 0.26 l 11 botc 0 viagate 0 polycov 90]
+    set load [magic::gencell_makecell $nmos w 0.15 l 6.3 botc 0 viagate 0 polycov 90]
     set element [magic::gencell_makecell $nmos w 0.15 l 5 botc 0 viagate 0 polycov 90]
     set coupling [magic::gencell_makecell sg13g2::cap_cmim w 4.4 l 4.4]
 
@@ -66,8 +66,8 @@ proc draw_precomp {} {
 
     # place devices
     foreach {cell name x y orient} [list \
-        $load     XLP 7.45 1.35 0 \
-        $load     XLN 7.45 2.85 0 \
+        $load     XLP 9.8 1.35 0 \
+        $load     XLN 9.8 2.85 0 \
         $coupling XCCP 4.15 3.5 0 \
         $coupling XCCN 10.75 3.5 0 \
         $element  XRP 1.74 10.17 270 \
@@ -98,13 +98,13 @@ proc draw_precomp {} {
     precomp_pin VDD 0 16.85 $width $height
 
     # tie load sources to VSS and make them diodes
-    precomp_paint m1 1.58 0.3 1.88 2.86
-    precomp_paint m2 1.63 1.11 1.83 2.9
-    precomp_paint m1 12.3 1.15 13.32 1.685
-    precomp_paint m1 12.3 2.65 13.32 3.185
+    precomp_paint m1 6.28 0.3 6.58 2.86
+    precomp_paint m2 6.33 1.105 6.53 2.895
+    precomp_paint m1 12.55 1.145 13.32 1.635
+    precomp_paint m1 12.55 2.645 13.32 3.135
 
     # shield OUTP from OUTN between the loads
-    precomp_paint m1 1.58 1.96 12.1 2.16
+    precomp_paint m1 6.28 1.96 12.1 2.16
 
     # wire OUTP and OUTN from the loads to their ports
     precomp_paint m2 13.07 1.15 $width 1.55
