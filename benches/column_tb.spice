@@ -5,7 +5,7 @@
 .param cinj={cap_carea*cinj_w*cinj_l + 40e-18*2*(cinj_w+cinj_l)}
 .param qe=1.602177e-19 vinj_rest=1.0
 
-* bias currents from the column
+* bias currents from the column, ramped with the supplies
 .param ib_csa=4u ib_cas=2u ib_fb=30n ib_lp=15n ib_fbk=4u
 .param ib_pc=0.1u ib_cmp=0.5u ib_dac=12n ib_br=2.9n
 
@@ -17,15 +17,15 @@ VDDP vddp 0 PWL(0 {vdd*supply_start} {supply_ramp} {vdd} {step_time} {vdd}
 VDDB vddb 0 PWL(0 {vdd*supply_start} {supply_ramp} {vdd})
 
 * column bias
-IBCSA vbp_csa 0 {ib_csa}
-IBCAS vddb vcas {ib_cas}
-IBFB vbp_fb 0 {ib_fb}
-IBLP vddb vbn_lp {ib_lp}
-IBFBK vddb vfbk {ib_fbk}
-IBPC vbp_pc 0 {ib_pc}
-IBCMP vbp_cmp 0 {ib_cmp}
-IBDAC vbp_dac 0 {ib_dac}
-IBBR vddb vbr {ib_br}
+IBCSA vbp_csa 0 PWL(0 {ib_csa*supply_start} {supply_ramp} {ib_csa})
+IBCAS vddb vcas PWL(0 {ib_cas*supply_start} {supply_ramp} {ib_cas})
+IBFB vbp_fb 0 PWL(0 {ib_fb*supply_start} {supply_ramp} {ib_fb})
+IBLP vddb vbn_lp PWL(0 {ib_lp*supply_start} {supply_ramp} {ib_lp})
+IBFBK vddb vfbk PWL(0 {ib_fbk*supply_start} {supply_ramp} {ib_fbk})
+IBPC vbp_pc 0 PWL(0 {ib_pc*supply_start} {supply_ramp} {ib_pc})
+IBCMP vbp_cmp 0 PWL(0 {ib_cmp*supply_start} {supply_ramp} {ib_cmp})
+IBDAC vbp_dac 0 PWL(0 {ib_dac*supply_start} {supply_ramp} {ib_dac})
+IBBR vddb vbr PWL(0 {ib_br*supply_start} {supply_ramp} {ib_br})
 XBIAS vbp_csa vcas vbp_fb vbn_lp vfbk vbp_pc vbp_cmp vbp_dac vref vbr vddb 0 pixel_bias
 
 * global threshold stacked on VREF

@@ -13,7 +13,12 @@ RINJ inj_src inj 50
 
 .control
 save v(xdut.out) v(xdut.xpc.inp) v(xdut.xpc.inn) v(hit) v(vddp) v(vfbk) v(vref) v(vth)
-tran 20n 400u
+* Cap the time step at 200 ns and tighten the absolute tolerances, because
+* the defaults stopped the run with a timestep too small on the bias lines
+* (VBP_CSA at tt, VBP_FB at ss_cold with a slow hold), whose currents are
+* tens of nA.
+option abstol=1e-13 chgtol=1e-16
+tran 20n 400u 0 200n
 
 * final levels at the end of the run
 meas tran out_final find v(xdut.out) at=399u

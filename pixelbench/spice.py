@@ -75,7 +75,6 @@ FAILURE_PATTERNS = [
         r"singular matrix",
         r"too many iterations",
         r"simulation interrupted",
-        r"transient op",
         r"no such vector",
         r"unknown subckt",
         r"could not find",
@@ -92,12 +91,21 @@ STOP_NOISE = [
 ]
 
 
+class OperatingPointFailed(BenchError):
+    """Newton found no operating point, and ngspice fell back to a transient one."""
+
+
+TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
+
+
 def check_log(text):
     """Raise BenchError on any line of an ngspice log that voids the run."""
     stopped = STOP_MARK in text
     for line in text.splitlines():
         if stopped and any(noise.search(line) for noise in STOP_NOISE):
             continue
+        if TRANSIENT_OP.search(line):
+            raise OperatingPointFailed(f"ngspice reported: {line.strip()}")
         if any(pattern.search(line) for pattern in FAILURE_PATTERNS):
             raise BenchError(f"ngspice reported: {line.strip()}")
     return stopped
@@ -329,7 +337,13 @@ class Simulator:
         self.includes = [self.folder / name for name in order]
 
     def run(self, title, params, body, control, vectors):
-        """Run one deck and return its waveforms and whether a stop condition ended it."""
+        """Run one deck and return its waveforms and whether a stop condition ended it.
+
+        Where Newton finds no operating point, the run is repeated with HIT
+        set first high, then low, as a starting guess. A transient operating
+        point is never taken, since it can leave a latch or the comparator
+        undecided.
+        """
         self.runs += 1
         lines = [f"* {title}"]
         lines += [f".include {path}" for path in self.includes]
@@ -338,9 +352,17 @@ class Simulator:
         # this pixel and wastes about a sixth of each run before it gives up.
         lines += [".options noinit noopiter"]
         lines += body
+        guesses = [[], [f".nodeset v(hit)={self.setup.vdd:.6g}"], [".nodeset v(hit)=0"]]
         before = cpu_seconds()
         try:
-            return run_deck(self.folder, f"run{self.runs:03d}", lines, control, vectors)
+            for attempt, guess in enumerate(guesses):
+                stem = f"run{self.runs:03d}" + (f"_{attempt}" if attempt else "")
+                try:
+                    return run_deck(self.folder, stem, lines + guess, control, vectors)
+                except OperatingPointFailed as error:
+                    if attempt == len(guesses) - 1:
+                        raise
+                    report(f"  {self.folder.name} run {self.runs}: no operating point ({error}), retried with a guess")
         finally:
             self.cpu += cpu_seconds() - before
 
@@ -376,5 +398,5 @@ def run_deck(folder, stem, lines, control, vectors):
             raise BenchError(f"ngspice exited with {result.returncode}")
         waves = read_wrdata(data, vectors)
     except BenchError as error:
-        raise BenchError(f"{deck}: {error}") from None
+        raise type(error)(f"{deck}: {error}") from None
     return waves, stopped

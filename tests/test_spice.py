@@ -6,6 +6,7 @@ from pixelbench.spice import (
     BenchError,
     Setup,
     Simulator,
+    OperatingPointFailed,
     check_log,
     defined_subcircuits,
     extract_subcircuits,
@@ -260,3 +261,50 @@ def test_simulator_falls_back_to_the_schematic(tmp_path, cases):
 def test_simulator_refuses_a_netlist_with_two_pixels(tmp_path, cases):
     with pytest.raises(BenchError):
         simulator_with(tmp_path, cases, EXTRACTED_PIXEL + SCHEMATIC_PIXEL)
+
+
+# operating point retries
+
+def test_transient_operating_point_is_its_own_failure(cases):
+    with pytest.raises(OperatingPointFailed):
+        check_log((cases / "log_transient_op.txt").read_text())
+
+
+def test_failed_operating_point_is_retried_with_hit_guesses(tmp_path, cases, monkeypatch):
+    simulator = simulator_with(tmp_path, cases, EXTRACTED_PIXEL)
+    seen = []
+
+    def fake_run(folder, stem, lines, control, vectors):
+        seen.append((stem, [line for line in lines if line.startswith(".nodeset")]))
+        if len(seen) < 3:
+            raise OperatingPointFailed("ngspice reported: Note: Transient op started")
+        return {"time": []}, False
+
+    monkeypatch.setattr("pixelbench.spice.run_deck", fake_run)
+    simulator.run("test", {}, [], [], [])
+    assert seen == [("run001", []), ("run001_1", [".nodeset v(hit)=1.2"]), ("run001_2", [".nodeset v(hit)=0"])]
+
+
+def test_operating_point_that_never_converges_fails(tmp_path, cases, monkeypatch):
+    simulator = simulator_with(tmp_path, cases, EXTRACTED_PIXEL)
+
+    def fake_run(folder, stem, lines, control, vectors):
+        raise OperatingPointFailed("ngspice reported: Note: Transient op started")
+
+    monkeypatch.setattr("pixelbench.spice.run_deck", fake_run)
+    with pytest.raises(OperatingPointFailed):
+        simulator.run("test", {}, [], [], [])
+
+
+def test_other_failures_are_not_retried(tmp_path, cases, monkeypatch):
+    simulator = simulator_with(tmp_path, cases, EXTRACTED_PIXEL)
+    calls = []
+
+    def fake_run(folder, stem, lines, control, vectors):
+        calls.append(stem)
+        raise BenchError("ngspice reported: Timestep too small")
+
+    monkeypatch.setattr("pixelbench.spice.run_deck", fake_run)
+    with pytest.raises(BenchError):
+        simulator.run("test", {}, [], [], [])
+    assert calls == ["run001"]
