@@ -1,6 +1,7 @@
 # bantam-pixel
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -49,7 +50,7 @@ blocks:
 # crossing corners and the trim range at ss_cold, outside CI
 crossings: layout
 	$(SIGNOFF) sim -j 8 --out build/signoff/crossings signoff/crossings.toml \
-		feedback_block precomp_block comparator_block loop noise startup function supply --corner $(CROSSINGS)
+		feedback_block precomp_block comparator_block loop noise startup function supply walk --corner $(CROSSINGS)
 	$(SIGNOFF) sim -j 8 --out build/signoff/trim_cold signoff/pixel.toml trim --corner ss_cold
 
 # ENC by block on the schematic at ff_hot, outside CI

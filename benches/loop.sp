@@ -46,7 +46,10 @@ meas ac unity_hz when loop_db=0 fall=1
 meas ac phase_at_unity find loop_deg when loop_db=0 fall=1
 meas ac loop_gain_1mhz_db find loop_db at=1meg
 meas ac out_cap_100mhz find out_cap at=100meg
+* Wrap the margin into -180..180 degrees, because the continuous phase can
+* start a turn away at low frequency (ss_cold_bcs gave 262 degrees at unity).
 let phase_margin_deg = 180 + phase_at_unity
+let phase_margin_deg = phase_margin_deg - 360*floor((phase_margin_deg + 180)/360)
 let unity_gain_mhz = unity_hz/1e6
 let out_load_ff = out_cap_100mhz*1e15
 echo "phase_margin_deg = $&phase_margin_deg"

@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each note keeps a failure met while the first cut of the pixel was designed,
-with its cause and the fix. Figures come from ``signoff sim`` runs of the
-named bench on the schematic.
+Each note keeps a failure met while the pixel was designed and drawn, with
+its cause and the fix. Figures come from ``signoff sim`` runs of the named
+bench, on the schematic unless a note says the drawn pixel.
 
 Preamplifier and feedback
 -------------------------
@@ -63,6 +63,50 @@ Slow transients
    iteration, and a 0.5 ns step limit gave about 2,300 iterations per
    microsecond. A 10 ns step limit is three times faster.
 
+Noise by block
+--------------
+
+``make noise-terms`` splits the ENC of ``noise`` by the block that holds
+each noise source, on the schematic at ff_hot (the last run gave 135.6 e-
+in all). The table gives each block's share on its own, and the shares add
+in quadrature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - ENC share at ff_hot (e- rms)
+     - Largest sources
+   * - Feedback
+     - 101.5
+     - compensation mirror XMS 59, pair XMB 52 and XMA 36, tail XMT 47
+   * - Preamplifier
+     - 67.0
+     - input device 54, load 38
+   * - Precomparator
+     - 46.6
+     - pair 23 each, bias elements 20 and 14
+   * - Trim DAC
+     - 29.5
+     - units and switches on OUTP and OUTN
+   * - Column bias masters
+     - 19.2
+     - after the filters on VBP_CSA and VBP_FB
+   * - Comparator
+     - 13.7
+     -
+
+The feedback's share is parallel noise at IN: the pair's and the mirror's
+currents flow into IN, and their noise does not fall with Cdet. It is the
+largest term, as the budget expected, but at about 100 e- it is above the
+budget's 70 e-. Its sources all carry IK/2, and their ENC does not fall
+with IK, so it can only fall with a smaller Cf or a faster small-signal
+decay, which costs peak and ToT. The drawn pixel gives 119.7 e- at ff_hot
+(``signoff run`` of ``signoff/pixel_layout.toml``), less than the schematic,
+because its OUTP and OUTN carry 11 to 12 fF of wiring. That lowers the
+precomparator's bandwidth, which cuts the white noise more than the 1 ke-
+peak (36 against 43 mV).
+
 Bias decoupling and supply steps
 --------------------------------
 
@@ -108,6 +152,39 @@ Counter reset driven above its supply
 
 Precomparator and trim DAC
 --------------------------
+
+Precomparator pair out of saturation at ss, 85 C and 1.14 V
+   At that crossing the pair's drains sat only 66 mV below its tail, and
+   its gain fell from 2.2 to 1.2. VREF is made one element VGS below VBR,
+   so a narrower and longer VBR master (0.15u/40u against 0.3u/8u) raises
+   VBR, VREF and the pair's tail by about 75 mV, and the gain is 2.2 to 2.6
+   at every crossing (``precomp_block``).
+
+Walk of the drawn pixel at its limit
+   The first extraction gave a walk of 24.9 ns at ff_hot, against 23 ns
+   expected. The wiring left 14 fF on OUTP and 12 fF on OUTN, where the
+   schematic estimated 2 fF, and the loads' own 2.9 um2 gates came on top.
+   The loads are now 0.15u/6.3u, the same W/L with a third of the gate,
+   and the walk on the drawn pixel is 21.3, 22.4 and 23.2 ns at tt,
+   ss_cold and ff_hot (``signoff sim`` of ``walk``). The smaller loads
+   raise the untrimmed spread (283 e- rms in 12 samples on the schematic
+   against 207 e- before), and the half range still covers it 3.8 times.
+
+Walk missed at ss, 85 C and 1.14 V
+   The walk is 28.9 ns on the drawn pixel at that crossing (limit 25 ns),
+   and 25.0 ns on the schematic. After the precomparator's output crosses
+   the threshold, X takes about 19 ns to rise from 0.05 V to the point
+   where the common-source stage trips, which is about 0.45 V at ss and
+   85 C against 0.3 V at ff. X charges with the pair's gm times the
+   overdrive, about 70 nA near the threshold. Three changes were tried on
+   the schematic: VREF 75 mV higher (27.0 to 26.4 ns, kept for the gain),
+   a 0.6/0.4 uA split between the comparator's pair and its second stage
+   (26.0 ns, not kept) and the shorter precomparator loads (25.0 ns, kept).
+   A common-source device two or three times wider gave no gain on the
+   drawn pixel, because its gate loads X. The case stays open in
+   ``signoff/pending``. A second stage that trips at the mirror's own level
+   would remove the dependence on the short device's threshold.
+
 
 Gain from offload sources drifted
    Current sources in parallel with the diode loads raised the gain, but
@@ -243,6 +320,21 @@ Late firings
    quiet run could not prove that a charge was below threshold. When HIT
    fires late in a window, the window doubles (up to 3.2 us) and the search
    repeats.
+
+Operating point lost on the drawn pixel
+   One of 30 trim samples stopped at code 0, where HIT rests high, because
+   Newton found no operating point and ngspice fell back to a transient one,
+   which the benches refuse. A starting guess with HIT high converges. A
+   command bench now repeats such a run with ``.nodeset`` on HIT, first
+   high and then low, and fails if neither converges.
+
+Start-up with the column's currents on at zero supply
+   ``startup`` drove the bias currents at full value from t = 0, while the
+   supplies ramped from zero, and its operating point needed the transient
+   fallback. The fixture now ramps the column's currents with its supply.
+   The run also needs a 200 ns step limit and tighter absolute tolerances,
+   because otherwise it stopped with a timestep too small on VBP_CSA or
+   VBP_FB, where tens of nA flow.
 
 Two definitions of the pixel
    The command benches included the netlist and then their own copy of

@@ -73,8 +73,9 @@ Findings of the first review
        -40 C.
      - Trim range at risk
      - Half range at least 4 sigma at tt, step at most 80 e-.
-     - ``trim`` at tt (the goal ``trim_coverage_sigma``). Codes 0 and 31 at
-       ss_cold are not yet run (recorded crossing runs).
+     - ``trim`` at tt (the goal ``trim_coverage_sigma``). ``make crossings``
+       runs ``trim`` at ss_cold, with codes 0 and 31 in every sample
+       (``doc/crossings.rst``).
    * - The ENC budget was set at tt and did not close at ff_hot, where the
        input gm is capped by weak inversion and the feedback's shot noise
        does not fall with IK.
@@ -118,9 +119,12 @@ Findings of the second review
        drawn pixel. Wiring on OUT could give 28 ns of walk on the drawn
        pixel against 22 ns on the schematic.
      - Release with a missed limit
-     - The layout configuration must hold ENC, time walk and the model's ToT
-       error on the extracted netlist at all three corners.
-     - Not yet: the drawn pixel and ``signoff/pixel_layout.toml``.
+     - Every row of ``signoff/pixel.toml`` runs on the extracted pixel at
+       all three corners, and ``signoff/pixel_layout.toml`` adds DRC, LVS
+       and ENC on the drawn pixel alone.
+     - ``noise``, ``walk`` and the other rows of ``signoff/pixel.toml``,
+       which print ``pixel_extracted``. The model's ToT error is not yet
+       built (model).
    * - The trim logic cannot register an asynchronous HIT. Sampled at
        40 MHz it misses pulses of about 10 ns. Clocking a counter with HIT
        lets noise hits at a low trial threshold wrap the count.
@@ -184,4 +188,8 @@ Findings of the review of the drawn pixel
        pair.
      - ``walk`` at every corner on the schematic with the loads (19.0,
        20.6 and 20.8 ns at tt, ss_cold and ff_hot), then on the extracted
-       pixel in ``signoff/pixel.toml``.
+       pixel in ``signoff/pixel.toml``. The first extraction gave 24.9 ns at
+       ff_hot, from the wiring on OUTP and OUTN rather than on X, and
+       shorter precomparator loads brought it to 23.2 ns. The crossing at
+       ss, 85 C and 1.14 V misses the limit and stays open
+       (``doc/crossings.rst``).
