@@ -5,8 +5,8 @@ X-ray imager, designed on IHP SG13G2 with the 1.2 V sg13_lv devices. It
 carries the FE65-P2 differential front end over to this process: a
 straight-cascode charge preamplifier with Krummenacher constant-current
 feedback and leakage compensation, an AC-coupled precomparator, a two-stage
-comparator and a 5-bit trim DAC in every pixel. Its main figure is 150 e- rms
-of noise at 100 fF of detector capacitance from about 7 uW.
+comparator and a 5-bit trim DAC in every pixel. It is specified for at most
+150 e- rms of noise at 100 fF of detector capacitance, from about 7 uW.
 
 ```
             Cinj                         Cc   +-----------+        +------------+
@@ -29,70 +29,127 @@ trim code moves each pixel's own threshold.
 
 ## Results
 
-All figures are from the transistor schematic with estimated wire loads. The
-layout, the model and the trim logic are not built yet (see Status).
+Every row of the specification runs on the drawn pixel: `pixel` is drawn in
+Magic, matched by LVS and extracted with its wiring capacitance, and
+`pixel_bias` (the column) stays a schematic. The figures below come from one
+`make test` (through `.ci/run`) on a clean clone of commit 0c889fe, which took
+9 min 32 s on 8 cores. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V,
+-40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). The trim
+figures come from 30 fixed-seed mismatch samples at tt.
 
-Every figure below comes from one `signoff run signoff/pixel.toml` (through
-`make test`) on a clean clone of commit 0ae01f3, which took 6 min 3 s on
-8 cores. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives
-wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). The trim figures come from 30
-fixed-seed mismatch samples at tt.
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| ENC, Cdet 100 fF (e- rms) | at most 150 | 109.7 | 100.3 | 119.7 | extracted | met |
+| Threshold dispersion after trim (e- rms) | at most 80 | 27.2 | | | extracted | met |
+| Time walk, 1.5 to 20 ke- at 1 ke- (ns) | at most 25 | 21.3 | 22.4 | 23.2 | extracted | met |
+| Threshold shift, 10 nA at 85 C, 1.14 / 1.26 V (e-) | at most 100 | 15.6 / 3.1 | 9.4 / 9.4 | 9.4 / 3.1 | extracted | met |
+| Phase margin, Cdet 20 / 100 fF (deg) | at least 55 | 97.6 / 88.6 | 87.1 / 72.7 | 101.0 / 90.2 | extracted | met |
+| Supply current (uA) | at most 12 | 4.89 | | | extracted | met |
+| Hit counting errors | 0 | 0 | 0 | 0 | extracted | met |
+| Settling after the supply ramp (us) | at most 200 | 81.6 | 77.4 | 98.1 | extracted | met |
+| HIT firings on a 10 mV step of the pixel's supply | 0 | 0 | 0 | 0 | extracted | met |
+| Model ToT error at 10 ke- (%) | at most 10 | | | | | open, no model yet |
+| Trim logic bench, reset, slack and routing | 0 failures, no negative slack | | | | | open, no logic yet |
+| Threshold dispersion before trim (e- rms) | printed | 261.4 | | | extracted | |
+| Trim DAC half range (e-) | printed | 1105 | | | extracted | 4.2 sigma of the untrimmed spread |
+| ENC stretch (e- rms) | 100 | 109.7 | 100.3 | 119.7 | extracted | missed, gates nothing |
+| Stable threshold (e-) | 600 | | | | | not measured, no model yet |
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| ENC, Cdet 100 fF (e- rms) | at most 150 | 126.1 | 105.1 | 139.5 | met |
-| Threshold dispersion after trim (e- rms) | at most 80 | 21.1 | | | met |
-| Time walk, 1.5 to 20 ke- at 1 ke- (ns) | at most 25 | 17.8 | 15.1 | 19.9 | met |
-| Threshold shift, 10 nA at 85 C, 1.14 / 1.26 V (e-) | at most 100 | 9.4 / 9.4 | 3.1 / 9.4 | 9.4 / 9.4 | met |
-| Phase margin, Cdet 20 / 100 fF (deg) | at least 55 | 94.6 / 84.5 | 93.5 / 84.5 | 95.9 / 85.1 | met |
-| Supply current (uA) | at most 12 | 5.22 | | | met |
-| Hit counting errors | 0 | 0 | 0 | 0 | met |
-| Settling after the supply ramp (us) | at most 200 | 91.5 | 95.1 | 73.7 | met |
-| Model ToT error at 10 ke- (%) | at most 10 | | | | open, no model yet |
-| Trim logic bench, reset, slack and routing | 0 failures, no negative slack | | | | open, no logic yet |
-| Threshold dispersion before trim (e- rms) | printed | 207.3 | | | |
-| Trim DAC half range (e-) | printed | 1083 | | | 5.2 sigma of the untrimmed spread |
-| ENC stretch (e- rms) | 100 | 126.1 | 105.1 | 139.5 | missed, gates nothing |
-| Stable threshold (e-) | 600 | | | | not measured, no model yet |
+`signoff run` labels these rows "on the schematic", because `pixel_bias`
+(the column) is simulated from its schematic. Every pixel bench ran on the
+extracted pixel: each command bench prints `pixel_extracted = 1`, and each
+deck's netlist holds the pixel "extracted by Magic". The same run gave
+SIGNOFF PASS for `signoff/pixel_layout.toml`, with zero DRC errors, an LVS
+match and ENC at 100 fF of 100.3 to 119.7 e- on the drawn pixel alone.
 
-The threshold shift is found to 10 e- at each of its two thresholds, so a
-shift of 9.4 e- means one search step. The trim bench took 57 to 85 s of CPU a
-sample (mean 66 s). The same run gave ToT(10 ke-) at 85 C of 190 to 253 ns
-with no leakage and 248 to 356 ns with 10 nA.
+The leakage shift is found to 10 e- at each of its two thresholds, at 85 C
+and at 1.14 and 1.26 V for each process. The supply-step row is the
+project's own: HIT must stay low at a 1 ke- threshold while the pixel's VDD
+steps 10 mV either way with the column held. A 20 mV downward step still
+fires at tt and ff_hot, because the feedback tail follows a lasting offset
+between the two supplies (`doc/design_notes.rst`).
 
-The block benches are not rows of the sign-off. `make blocks` runs them at
-the three corners (41 s on 8 cores), and gave these figures on the schematic.
+The crossing corners (ss and ff at 1.14 V and 85 C, and the passives against
+the opposite transistors) are recorded in `doc/crossings.rst`. All rows hold
+there except the time walk at ss, 1.14 V and 85 C, 28.9 ns on the drawn
+pixel, which is listed in `signoff/pending`.
+
+The block benches are not rows of the sign-off. `make blocks` runs them on
+the blocks' schematics at the three corners (50 s on 8 cores, commit
+67a38e1), and gave these figures.
 
 | Block figure | Target | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Feedback low-pass time constant, 0 / 10 nA (us) | at least 10 | 36.7 / 22.8 | 32.5 / 19.7 | 30.3 / 20.0 |
-| Baseline shift with 10 nA (mV) | about 30 | 48.8 | 41.5 | 57.8 |
+| Feedback low-pass time constant, 0 / 10 nA (us) | at least 10 | 36.8 / 22.9 | 32.6 / 19.7 | 30.6 / 20.2 |
+| Baseline shift with 10 nA (mV) | about 30 | 48.8 | 41.6 | 57.6 |
 | Current sourced into IN with 10 nA drawn out (nA) | +10 | +10.0 | +10.0 | +10.0 |
-| ToT(10 ke-), 0 / 10 nA (ns) | about 110 / 160 | 152 / 205 | 161 / 234 | 162 / 221 |
-| Precomparator high-pass time constant (us) | 20 to 60 | 43.9 | 40.5 | 35.2 |
-| Precomparator differential gain | 2 to 4 | 2.41 | 2.17 | 2.51 |
-| Undershoot at INP after 20 ke- (mV) | at most 5 | 0.14 | 0.11 | 0.21 |
-| Tail margin, precomparator / comparator (V) | at least 0.1 | 0.55 / 0.36 | 0.47 / 0.16 | 0.64 / 0.58 |
-| Comparator delay at 10 mV overdrive (ns) | at most 10 | 17.4 | 17.8 | 16.2 |
-| Comparator delay difference, 10 to 100 mV (ns) | at most 10 | 11.8 | 11.8 | 11.0 |
+| ToT(10 ke-), 0 / 10 nA (ns) | about 110 / 160 | 152 / 204 | 160 / 233 | 162 / 219 |
+| Precomparator high-pass time constant (us) | 20 to 60 | 43.3 | 37.5 | 43.4 |
+| Precomparator differential gain | 2 to 4 | 2.62 | 2.42 | 2.67 |
+| Undershoot at INP after 20 ke- (mV) | at most 5 | 0.15 | 0.12 | 0.19 |
+| Tail margin, precomparator / comparator (V) | at least 0.1 | 0.52 / 0.37 | 0.44 / 0.14 | 0.60 / 0.61 |
+| Comparator delay at 10 mV overdrive (ns) | at most 10 | 17.7 | 18.4 | 16.7 |
+| Comparator delay difference, 10 to 100 mV (ns) | at most 10 | 12.2 | 12.2 | 11.5 |
 
 The comparator misses its delay targets and the feedback its ToT and
 baseline-shift targets. These are design targets below the specification's
-rows, which are met (`doc/design_notes.rst` gives the trade-offs).
+rows, and `doc/design_notes.rst` gives the trade-offs.
+
+## Layout
+
+![The drawn pixel](doc/pixel_layout.png)
+
+`make layout` draws the pixel into `build/layout/pixel.gds` from one Magic
+script a block (`layout/*.tcl`) and `layout/pixel.tcl`, which places the
+blocks and Cinj and wires them on Metal3 and Metal4. The MIM capacitors (Cf,
+Cc, the low pass and the VBP_FB decoupling) sit over the devices. The pixel
+is 53.9 um x 30.25 um (1630 um2, against a target of 50 um x 30 um), with
+zero DRC errors in the kit's KLayout deck and an LVS match in
+`signoff/pixel_layout.toml`. The precomparator pair, the comparator pair and
+the DAC's unit row carry dummies. IN enters at the bottom left, away from
+HIT at the bottom right and the trim lines at the top. The column lines
+(VTH and the ten bias lines) run the full height on Metal4.
+
+The wiring capacitance of the main nets, summed from the netlist that
+`signoff extract signoff/pixel_layout.toml pixel` writes, is:
+
+| Net | Extracted wiring (fF) |
+|---|---|
+| IN | 5.6 |
+| OUT | 9.8 |
+| OUTP, OUTN | 12.0, 11.1 |
+| HIT | 1.0 |
+| INJ | 1.6 |
+
+The pixel does not yet tile: the DAC's VDD rail and the trim pins reach its
+top edge in Metal2, where a neighbour's bottom VSS rails would land.
+`make layout-png` redraws the picture above from the GDS.
 
 ## Set-up and use
 
 The project needs the tools of this machine: the `signoff` command, ngspice 45
-with the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy. Two
-commands do all the set-up and work:
+and Magic with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy,
+and a Python with the klayout module in `$PYTHON_EXE`. Two commands do all
+the set-up and work:
 
 | Command | What it does |
 |---|---|
-| `make` | Simulates the whole pixel at the typical corner and prints its hit count and ToT for a burst of 300 e-, 2 ke-, 5 ke-, 20 ke- and 2 ke-. |
-| `make test` | Runs the unit tests of the measurement code, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. |
+| `make` | Draws the pixel and simulates it at the typical corner, and prints its hit count and ToT for a burst of 300 e-, 2 ke-, 5 ke-, 20 ke- and 2 ke-. |
+| `make test` | Runs the unit tests of the measurement code, draws the pixel, prints `signoff/pending` and runs `signoff run` on `signoff/pixel.toml` and `signoff/pixel_layout.toml`. |
 
-`.ci/run` installs scipy, pytest and matplotlib with pip and then calls
-`make test`. You can run one bench at one corner while you design:
+`.ci/run` installs scipy, pytest and matplotlib with pip (and klayout where
+`$PYTHON_EXE` has none) and then calls `make test`. These targets run outside
+CI:
+
+| Command | What it does |
+|---|---|
+| `make layout` | Draws `build/layout/pixel.gds`. |
+| `make blocks` | Runs the block benches at the three corners. |
+| `make crossings` | Runs the block and pixel benches at the crossing corners, and the trim bench at ss_cold. |
+| `make noise-terms` | Splits the ENC at ff_hot by block, on the schematic. |
+| `make layout-png` | Redraws `doc/pixel_layout.png`. |
+
+You can run one bench at one corner while you design:
 
 ```
 signoff sim signoff/pixel.toml noise --corner ss_cold
@@ -111,14 +168,14 @@ listed in `signoff/pending`, which CI prints.
 | HIT | digital out | High while the signal is above threshold. Load: one kit flip-flop input. |
 | TRIM4..TRIM0 | digital in | Static trim code, TRIM4 is the MSB. A higher code raises the threshold. Code 16 is the untrimmed setting. |
 | VTH | analog in | VREF plus the global threshold voltage dVTH. |
-| VBP_CSA, VCAS, VBP_FB, VBN_LP, VFBK, VBP_PC, VBP_CMP, VBP_DAC, VREF, VBR | bias | From `pixel_bias`, shared by a column. |
+| VBP_CSA, VCAS, VBP_FB, VBN_LP, VFBK, VBP_PC, VBP_CMP, VBP_DAC, VREF, VBR | bias | From `pixel_bias`, shared by a column. Inside the pixel, VBP_CSA and VBP_FB pass an 11 MOhm PMOS and every VBP line is decoupled to the pixel's VDD, VCAS and VFBK to VSS. |
 | VDD, VSS | supply | 1.14 to 1.26 V. |
 
 ## Bias currents
 
 `pixel_bias` stands for the column periphery and is not counted in the pixel
-current. The testbench fixture (`benches/pixel_tb.spice`) drives it with these
-currents.
+current. The column fixture (`benches/column_tb.spice`) drives it with these
+currents, which ramp with the supply in the start-up run.
 
 | Line | Current | Master |
 |---|---|---|
@@ -130,22 +187,24 @@ currents.
 | VBP_PC | 0.1 uA out | PMOS diode, 1:7 to the precomparator tail |
 | VBP_CMP | 0.5 uA out | PMOS diode, 1:1 to the comparator's tail and load |
 | VBP_DAC | 12 nA out | PMOS diode, four DAC units (3 nA each) |
-| VBR, VREF | 2.9 nA in | follower replica of the precomparator's input elements, with a power-up hold |
+| VBR, VREF | 2.9 nA in | follower replica of the precomparator's input elements, with a power-up hold; VREF sits about 0.15 V above VSS |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | One SPICE subcircuit a block, and `pixel.spice`, which wires them and holds Cinj and the wire loads. |
-| `benches/` | ngspice decks and the shared testbench fixture. |
-| `pixelbench/` | Python threshold, walk, leakage and trim searches, run by `signoff` as command benches. |
-| `signoff/` | The configuration, the locked limits (an exact copy) and the pending list. |
-| `tests/` | Unit tests of the measurement code and the fixture; `tests/cases/` holds the inputs written for them. |
-| `doc/` | Design review and design notes. |
+| `circuits/` | One SPICE subcircuit a block, and `pixel.spice`, which wires them and holds Cinj. |
+| `layout/` | One Magic script a block, `pixel.tcl`, which assembles them, and the KLayout steps that add EXTBlock and draw the picture. |
+| `benches/` | ngspice decks, the column fixture and the pixel's place in it. |
+| `pixelbench/` | Python threshold, walk, leakage, supply-step and trim searches, run by `signoff` as command benches, and the ENC split by block. |
+| `signoff/` | The configurations, the locked limits (exact copies), the crossing corners and the pending list. |
+| `tests/` | Unit tests of the measurement code and the fixture; `tests/cases/` holds the inputs written for them, and `tests/faults/` the planted faults. |
+| `doc/` | Design review, design notes, crossing corners and the layout picture. |
 
 ## Status
 
-The pixel is a first cut on transistors. `signoff/pending` lists what is not
-built yet: the drawn pixel and its extracted rows, the Verilog-A model, the
-trim search logic, the planted faults, the datasheet and the recorded runs at
-the crossing corners. The rows that depend on them stay open until then.
+The pixel is drawn, and every locked row that has its part runs on its
+extraction. `signoff/pending` lists what is not built yet: the Verilog-A
+model, the trim search logic with its flow, their two planted faults and the
+datasheet, and the rows that depend on them. It also lists the time walk at
+the ss, 1.14 V, 85 C crossing.
