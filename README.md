@@ -32,8 +32,8 @@ trim code moves each pixel's own threshold.
 Every row of the specification runs on the drawn pixel: `pixel` is drawn in
 Magic, matched by LVS and extracted with its wiring capacitance, and
 `pixel_bias` (the column) stays a schematic. The figures below come from one
-`make test` (through `.ci/run`) on a clean clone of commit 0c889fe, which took
-9 min 32 s on 8 cores. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V,
+`make test` (through `.ci/run`) on a clean clone of commit a02fc7a, which took
+9 min 10 s on 8 cores. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V,
 -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). The trim
 figures come from 30 fixed-seed mismatch samples at tt.
 
