@@ -28,7 +28,7 @@ XMP OUTN INP TAIL VDD sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMN OUTP INN TAIL VDD sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * Diode loads in moderate inversion. W/L = 1/42 brings their gm down to 0.4
-* of the pair's for a gain of 2.2 to 2.6, while OUTP/OUTN stay low enough
+* of the pair's for a gain of 2.1 to 2.7, while OUTP/OUTN stay low enough
 * to leave 160 mV on the comparator's tail at ss_cold. 0.15u/6.3u has a
 * third of the gate of 0.26u/11u at the same W/L. The loads' own gates load
 * OUTP and OUTN, and the walk of the drawn pixel reached 24.9 ns at ff_hot

@@ -67,9 +67,9 @@ Noise by block
 --------------
 
 ``make noise-terms`` splits the ENC of ``noise`` by the block that holds
-each noise source, on the schematic at ff_hot (the last run gave 135.6 e-
-in all). The table gives each block's share on its own, and the shares add
-in quadrature.
+each noise source, on the schematic at ff_hot. Its run on commit 0dd18e6
+gave 135.6 e- in all. The table gives each block's share on its own, and
+the shares add in quadrature.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,8 @@ largest term, as the budget expected, but at about 100 e- it is above the
 budget's 70 e-. Its sources all carry IK/2, and their ENC does not fall
 with IK, so it can only fall with a smaller Cf or a faster small-signal
 decay, which costs peak and ToT. The drawn pixel gives 119.7 e- at ff_hot
-(``signoff run`` of ``signoff/pixel_layout.toml``), less than the schematic,
+(``signoff run`` of ``signoff/pixel_layout.toml`` in the CI run of commit
+a02fc7a), less than the schematic,
 because its OUTP and OUTN carry 11 to 12 fF of wiring. That lowers the
 precomparator's bandwidth, which cuts the white noise more than the 1 ke-
 peak (36 against 43 mV).
@@ -157,18 +158,20 @@ Precomparator pair out of saturation at ss, 85 C and 1.14 V
    At that crossing the pair's drains sat only 66 mV below its tail, and
    its gain fell from 2.2 to 1.2. VREF is made one element VGS below VBR,
    so a narrower and longer VBR master (0.15u/40u against 0.3u/8u) raises
-   VBR, VREF and the pair's tail by about 75 mV, and the gain is 2.2 to 2.6
-   at every crossing (``precomp_block``).
+   VBR, VREF and the pair's tail by about 75 mV, and the gain is 2.1 to 2.7
+   at every crossing (``precomp_block`` in ``make crossings`` on commit
+   0dd18e6).
 
 Walk of the drawn pixel at its limit
-   The first extraction gave a walk of 24.9 ns at ff_hot, against 23 ns
-   expected. The wiring left 14 fF on OUTP and 12 fF on OUTN, where the
+   The first extraction gave a walk of 24.9 ns at ff_hot, against 20.7 ns
+   on the schematic. The wiring left 14 fF on OUTP and 12 fF on OUTN, where the
    schematic estimated 2 fF, and the loads' own 2.9 um2 gates came on top.
    The loads are now 0.15u/6.3u, the same W/L with a third of the gate,
    and the walk on the drawn pixel is 21.3, 22.4 and 23.2 ns at tt,
    ss_cold and ff_hot (``signoff sim`` of ``walk``). The smaller loads
-   raise the untrimmed spread (283 e- rms in 12 samples on the schematic
-   against 207 e- before), and the half range still covers it 3.8 times.
+   raise the untrimmed spread to 261 e- rms (30 samples on the drawn pixel,
+   CI run of commit a02fc7a) from 207 e- before, and the half range still
+   covers it 4.2 times.
 
 Walk missed at ss, 85 C and 1.14 V
    The walk is 28.9 ns on the drawn pixel at that crossing (limit 25 ns),

@@ -111,7 +111,8 @@ HIT at the bottom right and the trim lines at the top. The column lines
 (VTH and the ten bias lines) run the full height on Metal4.
 
 The wiring capacitance of the main nets, summed from the netlist that
-`signoff extract signoff/pixel_layout.toml pixel` writes, is:
+`signoff extract signoff/pixel_layout.toml pixel` writes for the layout of
+commit 0c889fe (the same geometry as a02fc7a), is:
 
 | Net | Extracted wiring (fF) |
 |---|---|
