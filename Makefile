@@ -4,20 +4,21 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 MAGIC ?= magic
+OPENVAF ?= openvaf
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := signoff/pixel.toml signoff/pixel_layout.toml
 CROSSINGS := ss_hot_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all function test unit layout signoff blocks crossings noise-terms clean
+.PHONY: all function test unit layout model signoff blocks crossings noise-terms clean
 
 all: function
 
 # whole pixel at the typical corner, hit count and ToT
-function: layout
+function: layout model
 	$(SIGNOFF) sim signoff/pixel.toml function --corner tt
 
 # unit tests of the measurement code, the layout, then every configuration
-test: unit layout signoff
+test: unit layout model signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -30,11 +31,18 @@ layout:
 	@test -s build/layout/pixel.gds || { tail -n 20 build/layout/magic.log; echo "layout: build/layout/pixel.gds was not written"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/pixel.gds
 
+# compile the Verilog-A model of the front end
+model: build/model/pixel_fe.osdi
+
+build/model/pixel_fe.osdi: model/pixel_fe.va
+	@mkdir -p build/model
+	$(OPENVAF) $< -o $@
+
 # plot the pixel for the datasheet
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/pixel.gds doc/pixel_layout.png
 
-signoff:
+signoff: model
 	@mkdir -p build
 	@echo "== pending rows"; cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -44,17 +52,17 @@ signoff:
 	done
 
 # block benches at every corner, outside CI
-blocks:
+blocks: model
 	$(SIGNOFF) sim -j 8 --out build/signoff/blocks signoff/pixel.toml feedback_block precomp_block comparator_block --corner tt,ss_cold,ff_hot
 
 # crossing corners and the trim range at ss_cold, outside CI
-crossings: layout
+crossings: layout model
 	$(SIGNOFF) sim -j 8 --out build/signoff/crossings signoff/crossings.toml \
 		feedback_block precomp_block comparator_block loop noise startup function supply walk --corner $(CROSSINGS)
 	$(SIGNOFF) sim -j 8 --out build/signoff/trim_cold signoff/pixel.toml trim --corner ss_cold
 
 # ENC by block on the schematic at ff_hot, outside CI
-noise-terms:
+noise-terms: model
 	$(SIGNOFF) sim --schematic --out build/signoff/noise_terms signoff/pixel.toml noise_terms --corner ff_hot
 
 clean:

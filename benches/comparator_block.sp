@@ -1,25 +1,6 @@
 Comparator block
 .include benches/column_tb.spice
-
-* Precomparator, DAC and comparator, the comparator driven from OUTN. The
-* step source VOD sits on OUTN, so both inputs see the precomparator's
-* common mode and output resistance. OUT rests at the preamplifier baseline.
-.param vtrip=0 vod=0.01 vunder=0.05 vsweep=0 tramp=3u
-.subckt comparator_fixture IN INJ HIT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTH
-+ VBP_CSA VCAS VBP_FB VBN_LP VFBK VBP_PC VBP_CMP VBP_DAC VREF VBR VDD VSS
-RDRV INJ OUT 20k
-RIN IN VSS 1meg
-XPC OUT VFBK VREF VTH VBR VBP_PC OUTP OUTN VDD VSS precomp
-XDAC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBP_DAC OUTP OUTN VDD VSS trim_dac
-VOD CMPP OUTN PWL(0 {vtrip-vunder-vsweep} 0.3u {vtrip-vunder-vsweep} {0.3u+tramp} {vtrip-vunder+vsweep}
-+ {0.5u+tramp} {vtrip-vunder+vsweep} {0.501u+tramp} {vtrip+vod})
-XCMP CMPP OUTN VBP_CMP HIT VDD VSS comparator
-XWOUT OUT VSS cparasitic c=4f
-XWVFBK VFBK VSS cparasitic c=5f
-XWOUTP CMPP VSS cparasitic c=2f
-XWOUTN OUTN VSS cparasitic c=2f
-XWHIT HIT VSS cparasitic c=3f
-.ends comparator_fixture
+.include benches/block_tb.spice
 
 * fixture in place of the pixel, the first counter stage on HIT
 XDUT in inj hit trim4 trim3 trim2 trim1 trim0 vth

@@ -1,23 +1,6 @@
 Precomparator block
 .include benches/column_tb.spice
-
-* Precomparator, DAC and comparator, the preamplifier replaced by the INJ
-* driver. The driver stands for the preamplifier output and reaches OUT
-* through 20 kOhm. The VFBK load stands for the line and the feedback
-* pair's gate.
-.subckt precomp_fixture IN INJ HIT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTH
-+ VBP_CSA VCAS VBP_FB VBN_LP VFBK VBP_PC VBP_CMP VBP_DAC VREF VBR VDD VSS
-RDRV INJ OUT 20k
-RIN IN VSS 1meg
-XPC OUT VFBK VREF VTH VBR VBP_PC OUTP OUTN VDD VSS precomp
-XDAC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBP_DAC OUTP OUTN VDD VSS trim_dac
-XCMP OUTP OUTN VBP_CMP HIT VDD VSS comparator
-XWOUT OUT VSS cparasitic c=4f
-XWVFBK VFBK VSS cparasitic c=5f
-XWOUTP OUTP VSS cparasitic c=2f
-XWOUTN OUTN VSS cparasitic c=2f
-XWHIT HIT VSS cparasitic c=3f
-.ends precomp_fixture
+.include benches/block_tb.spice
 
 * fixture in place of the pixel, the first counter stage on HIT
 XDUT in inj hit trim4 trim3 trim2 trim1 trim0 vth

@@ -111,10 +111,11 @@ def check_log(text):
     return stopped
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of numpy arrays keyed by 'time' and the given vector names.
+    Returns a dict of numpy arrays keyed by the scale ('time', 'frequency'
+    or 'v-sweep') and the given vector names.
     """
     path = Path(path)
     if not path.is_file():
@@ -125,7 +126,7 @@ def read_wrdata(path, names):
 
     # match the header with the saved vectors
     header = [name.lower() for name in lines[0]]
-    wanted = ["time"] + [name.lower() for name in names]
+    wanted = [scale] + [name.lower() for name in names]
     if header != wanted:
         raise BenchError(f"{path}: columns {header}, expected {wanted}")
 
@@ -144,8 +145,8 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(data)):
         raise BenchError(f"{path}: non-finite value")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise BenchError(f"{path}: time runs backwards")
-    return {name: data[:, index] for index, name in enumerate(["time"] + list(names))}
+        raise BenchError(f"{path}: {scale} runs backwards")
+    return {name: data[:, index] for index, name in enumerate([scale] + list(names))}
 
 
 def header_vdd(text):
@@ -292,10 +293,15 @@ class Setup:
         )
 
 
-class Simulator:
-    """Writes one deck per transient into its own work folder and runs ngspice on it."""
+# testbench files that every run includes after the pixel
+PIXEL_FIXTURE = ("column_tb.spice", "pixel_tb.spice")
+BLOCK_FIXTURE = ("column_tb.spice", "block_tb.spice")
 
-    def __init__(self, setup, name, nominal=False):
+
+class Simulator:
+    """Writes one deck per run into its own work folder and runs ngspice on it."""
+
+    def __init__(self, setup, name, nominal=False, fixture=PIXEL_FIXTURE, kit_cells=()):
         self.setup = setup
         self.folder = setup.folder / name
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -306,37 +312,37 @@ class Simulator:
 
         # Copy the corner, the netlist, the pixel and the testbench fixture into
         # the folder, so that every run of a search sees the same netlist.
-        fixture = {}
-        for file_name, folder in (("pixel.spice", "circuits"), ("column_tb.spice", "benches"), ("pixel_tb.spice", "benches")):
+        files = {}
+        for file_name, folder in [("pixel.spice", "circuits")] + [(name, "benches") for name in fixture]:
             path = setup.root / folder / file_name
             if not path.is_file():
                 raise BenchError(f"{path} is missing: run the bench from the project root")
-            fixture[file_name] = path.read_text()
+            files[file_name] = path.read_text()
         texts = {
             "header.spice": nominal_header(setup.header) if nominal else setup.header,
             "cells.spice": setup.netlist,
         }
-        pixel, self.extracted = pixel_definition(setup.netlist, fixture.pop("pixel.spice"))
+        pixel, self.extracted = pixel_definition(setup.netlist, files.pop("pixel.spice"))
         texts["pixel.spice"] = pixel
-        texts.update(fixture)
+        texts.update(files)
         report(f"{name}: pixel {'extracted, from the netlist' if self.extracted else 'from the schematic circuits/pixel.spice'}")
 
         # add the kit cells that the fixture loads
-        wiring = texts["pixel.spice"] + texts["column_tb.spice"] + texts["pixel_tb.spice"]
+        wiring = texts["pixel.spice"] + "".join(files.values())
         needed = used_subcircuits(wiring) - defined_subcircuits(wiring + setup.netlist)
-        kit_names = {name for name in needed if name.startswith("sg13g2_")}
+        kit_names = {name for name in needed if name.startswith("sg13g2_")} | {name.lower() for name in kit_cells}
         library = kit_root(texts["header.spice"]) / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
         if kit_names and not library.is_file():
             raise BenchError(f"the kit's standard cell netlist {library} is missing")
         texts["kit.spice"] = extract_subcircuits(library.read_text(), kit_names) if kit_names else ""
 
-        order = ["header.spice", "cells.spice", "kit.spice", "pixel.spice", "column_tb.spice", "pixel_tb.spice"]
+        order = ["header.spice", "cells.spice", "kit.spice", "pixel.spice"] + list(fixture)
         refuse_redefinitions({name: texts[name] for name in order})
         for name in order:
             (self.folder / name).write_text(texts[name])
         self.includes = [self.folder / name for name in order]
 
-    def run(self, title, params, body, control, vectors):
+    def run(self, title, params, body, control, vectors, scale="time"):
         """Run one deck and return its waveforms and whether a stop condition ended it.
 
         Where Newton finds no operating point, the run is repeated with HIT
@@ -358,7 +364,7 @@ class Simulator:
             for attempt, guess in enumerate(guesses):
                 stem = f"run{self.runs:03d}" + (f"_{attempt}" if attempt else "")
                 try:
-                    return run_deck(self.folder, stem, lines + guess, control, vectors)
+                    return run_deck(self.folder, stem, lines + guess, control, vectors, scale)
                 except OperatingPointFailed as error:
                     if attempt == len(guesses) - 1:
                         raise
@@ -367,7 +373,7 @@ class Simulator:
             self.cpu += cpu_seconds() - before
 
 
-def run_deck(folder, stem, lines, control, vectors):
+def run_deck(folder, stem, lines, control, vectors, scale="time"):
     """Write STEM.sp into folder, run ngspice in batch mode on it and read the vectors it wrote.
 
     Returns the waveforms and whether a `stop when` condition ended the run.
@@ -396,7 +402,7 @@ def run_deck(folder, stem, lines, control, vectors):
         stopped = check_log(result.stdout + result.stderr)
         if result.returncode != 0:
             raise BenchError(f"ngspice exited with {result.returncode}")
-        waves = read_wrdata(data, vectors)
+        waves = read_wrdata(data, vectors, scale)
     except BenchError as error:
         raise type(error)(f"{deck}: {error}") from None
     return waves, stopped

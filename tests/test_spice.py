@@ -274,7 +274,7 @@ def test_failed_operating_point_is_retried_with_hit_guesses(tmp_path, cases, mon
     simulator = simulator_with(tmp_path, cases, EXTRACTED_PIXEL)
     seen = []
 
-    def fake_run(folder, stem, lines, control, vectors):
+    def fake_run(folder, stem, lines, control, vectors, scale="time"):
         seen.append((stem, [line for line in lines if line.startswith(".nodeset")]))
         if len(seen) < 3:
             raise OperatingPointFailed("ngspice reported: Note: Transient op started")
@@ -288,7 +288,7 @@ def test_failed_operating_point_is_retried_with_hit_guesses(tmp_path, cases, mon
 def test_operating_point_that_never_converges_fails(tmp_path, cases, monkeypatch):
     simulator = simulator_with(tmp_path, cases, EXTRACTED_PIXEL)
 
-    def fake_run(folder, stem, lines, control, vectors):
+    def fake_run(folder, stem, lines, control, vectors, scale="time"):
         raise OperatingPointFailed("ngspice reported: Note: Transient op started")
 
     monkeypatch.setattr("pixelbench.spice.run_deck", fake_run)
@@ -300,7 +300,7 @@ def test_other_failures_are_not_retried(tmp_path, cases, monkeypatch):
     simulator = simulator_with(tmp_path, cases, EXTRACTED_PIXEL)
     calls = []
 
-    def fake_run(folder, stem, lines, control, vectors):
+    def fake_run(folder, stem, lines, control, vectors, scale="time"):
         calls.append(stem)
         raise BenchError("ngspice reported: Timestep too small")
 
