@@ -13,7 +13,7 @@ module trim_search #(
   output logic [5*ROWS-1:0] trim
 );
 
-  // timing in cycles of the 40 MHz clock
+  // injection period in cycles of the 40 MHz clock
   localparam int PERIOD = 400;
   localparam int INJECT_AT = 200;
   localparam int WINDOW = 20;
@@ -29,11 +29,12 @@ module trim_search #(
   localparam int COUNT_BITS = $clog2(INJECTIONS + 1);
   localparam logic [4:0] MSB = 5'b10000;
 
-  logic                      reset_sync_n;
   logic [1:0]                reset_chain;
+  logic                      reset_sync_n;
   logic [PHASE_BITS-1:0]     phase;
   logic [INJECTION_BITS-1:0] injection;
   logic [4:0]                trial;
+  logic                      settling;
   logic                      clear;
   logic                      read;
   logic                      decide;
@@ -51,15 +52,17 @@ module trim_search #(
   assign reset_sync_n = reset_chain[1];
 
   // decode the injection period
-  assign clear = !busy || phase == PHASE_BITS'(INJECT_AT - 2) || phase == PHASE_BITS'(INJECT_AT - 1);
-  assign read = busy && phase == PHASE_BITS'(READ_AT);
-  assign decide = busy && phase == PHASE_BITS'(DECIDE_AT) && injection == INJECTION_BITS'(INJECTIONS - 1);
+  assign clear = !busy || settling || phase == PHASE_BITS'(INJECT_AT - 2) || phase == PHASE_BITS'(INJECT_AT - 1);
+  assign read = busy && !settling && phase == PHASE_BITS'(READ_AT);
+  assign decide = busy && !settling && phase == PHASE_BITS'(DECIDE_AT) && injection == INJECTION_BITS'(INJECTIONS - 1);
 
-  // step through trial bits and injections
+  // Wait one whole period after a start before the first injection, so that
+  // injections stay a period apart across a restart or a reset.
   always_ff @(posedge clk or negedge reset_sync_n)
     if (!reset_sync_n) begin
       busy <= 1'b0;
       done <= 1'b0;
+      settling <= 1'b0;
       inject <= 1'b0;
       phase <= '0;
       injection <= '0;
@@ -67,14 +70,17 @@ module trim_search #(
     end else if (start) begin
       busy <= 1'b1;
       done <= 1'b0;
+      settling <= 1'b1;
       inject <= 1'b0;
       phase <= '0;
       injection <= '0;
       trial <= MSB;
     end else if (busy) begin
-      inject <= phase == PHASE_BITS'(INJECT_AT - 1);
+      inject <= !settling && phase == PHASE_BITS'(INJECT_AT - 1);
       phase <= phase == PHASE_BITS'(PERIOD - 1) ? '0 : phase + 1'b1;
-      if (phase == PHASE_BITS'(DECIDE_AT))
+      if (phase == PHASE_BITS'(PERIOD - 1))
+        settling <= 1'b0;
+      if (!settling && phase == PHASE_BITS'(DECIDE_AT))
         injection <= injection + 1'b1;
       if (decide) begin
         trial <= trial >> 1;
