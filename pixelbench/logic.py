@@ -22,7 +22,7 @@ RESET_CHECKS = ("asserted_values", "released_values")
 CASES = {
     "power_up_reset": RESET_CHECKS + ("margin",),
     "search": SEARCH_CHECKS,
-    "mid_search_reset": RESET_CHECKS + ("idle",),
+    "mid_search_reset": ("reached",) + RESET_CHECKS + ("idle",),
     "search_after_reset": SEARCH_CHECKS,
 }
 SEARCH_CASES = ("search", "search_after_reset")

@@ -130,10 +130,10 @@ module trim_search_tb;
   endfunction
 
   function automatic real least_margin();
-    real least = FAR;
+    real smallest = FAR;
     for (int row = 0; row < ROWS; row++)
-      if (margin[row] < least) least = margin[row];
-    return least;
+      smallest = least(smallest, margin[row]);
+    return smallest;
   endfunction
 
   function automatic string kind(input int row);
@@ -249,7 +249,9 @@ module trim_search_tb;
     $display("case mid_search_reset");
     injections = 0;
     pulse_start();
-    wait (injections == RESET_AFTER);
+    for (int cycle = 0; cycle < SEARCH_LIMIT && injections < RESET_AFTER; cycle++)
+      @(posedge clk);
+    check("reached", injections == RESET_AFTER, $sformatf("injections=%0d", injections));
     #1234.567 reset_n = 1'b0;
     #1.0 count_unknown("asserted");
     check_reset_values("asserted_values");
