@@ -70,8 +70,9 @@ module pixel_model #(
     end
   end
 
-  // Draw noise pulses at a rate that falls with the trial threshold. The rate
-  // is drawn again every microsecond at most, since the trim code moves it.
+  // Draw noise pulses at a rate that falls with the trial threshold. A gap
+  // longer than a microsecond is drawn again at the new rate, since the trim
+  // code moves the rate and the pulses have no memory.
   initial
     if (NOISE_RATE > 0.0)
       forever begin

@@ -95,6 +95,94 @@ The comparator misses its delay targets and the feedback its ToT and
 baseline-shift targets. These are design targets below the specification's
 rows, and `doc/design_notes.rst` gives the trade-offs.
 
+## Trim search logic
+
+`rtl/trim_search.sv` finds the trim codes of one column of pixels (32 by
+default, set by the parameter `ROWS`) at 40 MHz, by successive approximation
+from the MSB. When you pulse `start`, every code is set to 16, and after one
+settling period the column receives 16 injections of the target charge, 10 us
+apart. A pixel that fires on more than 8 of them still sits below the target,
+so it keeps the trial bit, because a higher code raises its threshold. The
+next bit is then tried with the same 16 injections. After the fifth bit,
+806 us after the start, `busy` falls, `done` rises and `trim` holds the codes.
+The `inject` strobe must be turned into the test charge by the column's pulse
+source.
+
+HIT is asynchronous and can be 10 ns wide, so the clock never samples it.
+HIT sets a flag per pixel, on its rising edge or while it is already high.
+The flag is cleared in the two cycles before each injection and is read
+through a two-stage synchroniser 20 cycles after it. An injection adds at
+most one count per pixel, so noise hits at a low trial threshold cannot wrap
+the counter. A HIT stuck high ends at code 31 and a dead pixel at code 0.
+The `hit` inputs reach only the asynchronous set of the flag flip-flops and
+must be constrained as asynchronous inputs.
+
+`reset_n` is asynchronous and its release is synchronised to `clk` by two
+flip-flops. Reset sets every code to 16 and holds `inject`, `busy` and
+`done` low. A reset in the middle of a search ends it, and the next start
+begins again at the MSB. A start during a search also restarts it. Because a
+search waits one whole period before its first injection, the injections
+stay at least 10 us apart across a restart or a reset.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 40 MHz clock. |
+| reset_n | in | 1 | Asynchronous reset, active low. |
+| start | in | 1 | One-cycle strobe, synchronous to `clk`, that starts a search from the MSB. |
+| hit | in | ROWS | The pixels' HIT outputs, asynchronous. |
+| inject | out | 1 | One-cycle strobe to the column's pulse source, once a period during a search. |
+| busy | out | 1 | High from the start until the last bit is decided. |
+| done | out | 1 | High from the end of a search until the next start or reset. |
+| trim | out | 5 x ROWS | Trim codes, pixel n in `trim[5n+4:5n]`. They hold the trial code during a search. |
+
+| Name | Value | Meaning |
+|---|---|---|
+| PERIOD | 400 cycles (10 us) | Spacing of the injections, and the settling time after a start. |
+| INJECT_AT | 200 | Cycle of the period in which `inject` is high. |
+| WINDOW | 20 cycles (500 ns) | From `inject` to the read of the synchronised flag. |
+| INJECTIONS | 16 | Injections for each trial bit. |
+| MAJORITY | 8 | The bit is kept where more hits than this are counted. |
+| flag | 1 bit per pixel | Set by HIT, cleared before each injection. |
+| sync_first, sync_second | 1 bit per pixel each | Synchroniser of the flag. |
+| count | 5 bits per pixel | Hits counted for the trial bit, 0 to 16. |
+| code | 5 bits per pixel | Trim code, 16 after reset. |
+| phase, injection, trial, settling | 9, 4, 5 and 1 bits | Cycle of the period, injection of the bit, one-hot trial bit, first period after a start. |
+| reset_chain | 2 bits | Reset synchroniser. |
+
+The logic bench (`python3 -m pixelbench.logic`, the `logic` bench of
+`signoff/pixel.toml`) compiles the RTL and `benches/logic/` with Icarus and
+runs them in `$SIGNOFF_DIR`, or in a folder that you give it. The testbench
+drives a column of 32 behavioural pixels with a 1000 e- test charge. Each
+threshold is a base plus the code times 69 e-, plus Gaussian noise of 8 e-
+rms from fixed seeds, and HIT fires after a delay that does not align with
+the clock, for at least 10 ns. Every threshold, taken with its dither where
+it has one, lies at least 4 sigma from the charge, so the code expected from
+the model's own thresholds is exact. Most pixels are spread across the
+codes. The others are a noisy pixel, a HIT stuck high, a dead pixel, and two
+pixels whose threshold dithers so that they fire on exactly 8 and 9 of every
+16 injections at one code. The noisy pixel gave up to 11 noise pulses in one
+window at its lowest trial code, and 41 and 46 in the two searches between
+the injections at trial codes where it must not keep the bit. The testbench
+asserts reset before the first clock edge, runs a search, resets after 37
+injections and runs a second search. `failures` counts the wrong codes and
+failed checks, and `unknown_outputs` the output bits that are X or Z during
+and after each reset.
+
+`signoff sim signoff/pixel.toml logic` on commit 4dbcd0c gave these
+figures in 14 s.
+
+| Figure | Limit | Result |
+|---|---|---|
+| Failures (64 codes and 19 checks) | 0 | 0 |
+| Unknown output bits after reset | 0 | 0 |
+
+The planted fault `majority_at_eight` keeps the trial bit at exactly 8
+hits. Under `signoff run signoff/pixel.toml --only faults` on the same
+files, the bench gave 2 failures, because the 8-of-16 pixel ended at code 20
+instead of 19 in both searches. That run was stopped before it finished the
+other fault and the clean run of every row, so the faults check itself has
+no verdict yet. The OpenROAD flow of the logic is not covered here.
+
 ## Layout
 
 ![The drawn pixel](doc/pixel_layout.png)
