@@ -26,17 +26,20 @@ NOISE_PROBABILITY = 1e-6
 # the preamplifier's effective Cf is taken from its peak down to this fraction
 CF_LEVEL = 0.1
 
-# global thresholds at which the precomparator is ramped, and the model's
-# scan about the setting for 1 ke-
+# global thresholds at which the precomparator is ramped, and the OUT
+# thresholds of the model's scan
 RAMP_DVTH = (0.01, 0.03)
-SCAN_STEPS = np.arange(-0.008, 0.0321, 0.004)
+RAMP_RATES = (100e3, 50e3)
+SCAN_OUT = (0.008, 0.012, 0.016, 0.022, 0.03, 0.04)
 
 # comparator steps, from 50 mV on the other side of the trip
 STEP_START = 0.05
 OVERDRIVES = (0.01, 0.1)
 
-MODEL_WINDOW = 3e-6
-MODEL_STEP = 0.1e-9
+# model runs: a firing decision, a whole pulse, and the largest step
+DECISION_WINDOW = 0.5e-6
+PULSE_WINDOW = 2e-6
+MODEL_STEP = 0.2e-9
 
 
 @dataclass
@@ -178,17 +181,29 @@ class Blocks:
         waves, _ = self.simulator.run("precomparator gain", {"dvth": RAMP_DVTH[0]}, body, control, ["hr", "hi"], "frequency")
         return fitting.fit_pole(waves["frequency"], waves["hr"] + 1j * waves["hi"])
 
-    def precomparator_threshold(self, rest, dvth):
-        """OUT above rest where HIT fires on a 100 mV/us ramp at the given global threshold."""
-        body = self.precomparator_body(rest) + ["VRAMP ramp_src 0 PWL(0 0 0.3u 0 1.8u 0.15)"]
-        control = ["tran 2n 1.8u 0 0.5n"]
-        waves, _ = self.simulator.run(f"precomparator ramp dvth {dvth:.3g}", {"dvth": dvth}, body, control, ["v(hit)", "v(xdut.out)"])
+    def precomparator_threshold(self, rest, dvth, rate):
+        """OUT above rest where HIT fires on a ramp of OUT at the given rate in V/s."""
+        body = self.precomparator_body(rest) + ["VRAMP ramp_src 0 PWL(0 0 0.3u 0 {0.3u + 0.15/rate} 0.15)"]
+        stop = 0.3e-6 + 0.15 / rate
+        control = [f"tran 2n {stop:.6g} 0 0.5n"]
+        title = f"precomparator ramp dvth {dvth:.3g} at {rate * 1e-3:.0f} mV/us"
+        waves, _ = self.simulator.run(title, {"dvth": dvth, "rate": rate}, body, control, ["v(hit)", "v(xdut.out)"])
         fired = crossings(waves["time"], waves["v(hit)"], 0.5 * self.vdd, "rise")
         if len(fired) == 0:
             raise BenchError(f"HIT never fired on the precomparator ramp at dvth {dvth:.3g}")
         out = waves["v(xdut.out)"]
         start = float(np.interp(0.25e-6, waves["time"], out))
         return float(np.interp(fired[0], waves["time"], out)) - start
+
+    def static_threshold(self, rest, dvth):
+        """OUT threshold with the comparator's lag taken out.
+
+        HIT fires a delay after OUT crosses, so a ramp reads high by its rate
+        times that delay. Two rates give the threshold at zero rate, and a
+        slower ramp would lose part of itself to the high pass.
+        """
+        fast, slow = (self.precomparator_threshold(rest, dvth, rate) for rate in RAMP_RATES)
+        return slow - (fast - slow) * RAMP_RATES[1] / (RAMP_RATES[0] - RAMP_RATES[1])
 
     def comparator_body(self):
         return [
@@ -234,7 +249,7 @@ class Model(PixelSearch):
 
     name = "model"
 
-    def __init__(self, folder, parameters, vdd, window=MODEL_WINDOW):
+    def __init__(self, folder, parameters, vdd, window=DECISION_WINDOW):
         super().__init__(dvth=0.0)
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -278,14 +293,14 @@ class Model(PixelSearch):
         return len(rises) > 0 or waves["v(hit)"][0] > 0.5 * self.vdd
 
     def time_over_threshold(self, charge, dvth):
-        waves, rises, falls = self.respond(charge, dvth)
+        waves, rises, falls = self.respond(charge, dvth, PULSE_WINDOW)
         if waves["v(hit)"][0] > 0.5 * self.vdd:
             raise BenchError(f"the model's HIT rests high at dvth {dvth:.4g}")
         if len(rises) == 0:
             raise BenchError(f"the model did not fire at {charge:.0f} e-")
         falls = falls[falls > rises[0]]
         if len(falls) == 0:
-            raise BenchError(f"the model's HIT is still high {self.window * 1e6:.0f} us after {charge:.0f} e-")
+            raise BenchError(f"the model's HIT is still high {PULSE_WINDOW * 1e6:.0f} us after {charge:.0f} e-")
         return float(falls[0] - rises[0])
 
     def comparator_delay(self, gain, edge, overdrive):
@@ -344,7 +359,7 @@ def measure_parameters(setup, loads, figures):
     figures.add("precomparator_gain", gain, 3)
     figures.add("precomparator_pole_ns", tau_precomparator * 1e9, 3)
     figures.add("precomparator_misfit_pct", misfit * 100, 1)
-    thresholds = [blocks.precomparator_threshold(rest, dvth) for dvth in RAMP_DVTH]
+    thresholds = [blocks.static_threshold(rest, dvth) for dvth in RAMP_DVTH]
     per_dvth = (thresholds[1] - thresholds[0]) / (RAMP_DVTH[1] - RAMP_DVTH[0])
     v_threshold = thresholds[0] - per_dvth * RAMP_DVTH[0]
     figures.add("threshold_out_mv", v_threshold * 1e3, 3)
@@ -439,7 +454,8 @@ def bench(figures):
     # S-curves from the model's threshold and the pixel's ENC
     enc = pixel_enc(setup, injection_factor)
     figures.add("enc_e", enc, 1)
-    scan = [(dvth + step, model.threshold(0.0, 6000.0, dvth=dvth + step)) for step in SCAN_STEPS]
+    settings = [(level - parameters["v_threshold"]) / parameters["threshold_per_dvth"] for level in SCAN_OUT]
+    scan = [(setting, model.threshold(0.0, 6000.0, dvth=setting)) for setting in settings]
     stable = fitting.stable_threshold(enc, TRIMMED_SPREAD, 3.0, NOISE_PROBABILITY)
     figures.add("stable_threshold_e", stable, 1)
     figures.add("stable_dvth_mv", fitting.setting_for(scan, stable) * 1e3, 3)
