@@ -307,6 +307,44 @@ Precomparator outputs coupled
    The two stacked diode loads coupled 2.2 fF between OUTP and OUTN. A VSS
    Metal1 shield between them brought it to 0.9 fF.
 
+Model
+-----
+
+Model ToT short of the drawn pixel
+   The first model took Cf and the rise from an AC fit of the schematic
+   preamplifier (3.9 fF and 9.8 ns at ff_hot), the precomparator's gain
+   without a pole and its threshold from one OUT ramp. At ff_hot its ToT at
+   10 ke- was 155 ns against 214 ns on the drawn pixel (-27%). Four causes
+   were found by comparing waveforms of the blocks and the drawn pixel.
+
+   * The drawn pixel's wiring. It adds 0.46 fF between IN and OUT (Cf
+     grows 12%), about 12 fF on OUTP and on OUTN against the 2 fF
+     estimate (the precomparator's pole goes from 11 to 15 ns), and 0.62 fF
+     between INJ and IN, so its test charge was 12% above the nominal. The
+     model's block benches now read these capacitors from the extracted
+     pixel in the netlist, and the model gets the charge that the preamplifier
+     bench measures through its injection source (``injection_factor``).
+   * A first-order lag on OUT also delayed the discharge, which the
+     transistors do not, since the loop follows the feedback's slow current
+     with little charge left on IN. The rise now moves the test charge onto
+     Cf, and the discharge acts on Cf directly.
+   * During a large pulse, more charge is discharged per volt of OUT than
+     the capacitor holds (5.2 fF against 4.4 fF small-signal at ff_hot),
+     because the loop gain falls and IN holds some charge. Cf is now the
+     charge that the DC discharge law removes along the preamplifier's own
+     10 ke- pulse, from its peak down to 10% of it, per volt of OUT.
+   * A ramp of OUT reads the threshold high by the ramp's rate times the
+     comparator's delay (3 to 4 mV at 100 mV/us). The threshold is now
+     taken from ramps at 100 and 50 mV/us, extrapolated to zero rate, which
+     raised the global threshold for 1 ke- on the model from 4.8 to
+     9.7 mV at ff_hot.
+
+   With these, ``signoff sim signoff/pixel.toml model`` at commit c1b957e
+   gave ToT errors at 10 ke- of -4.1%, -3.7% and -3.3% at
+   tt, ss_cold and ff_hot. At 2 ke- the model is still 18 to 23% short,
+   because the precomparator's lag after a pulse is longer than its
+   small-signal pole, which a linear model does not follow.
+
 Measurement code
 ----------------
 

@@ -123,8 +123,8 @@ Findings of the second review
        all three corners, and ``signoff/pixel_layout.toml`` adds DRC, LVS
        and ENC on the drawn pixel alone.
      - ``noise``, ``walk`` and the other rows of ``signoff/pixel.toml``,
-       which print ``pixel_extracted``. The model's ToT error is not yet
-       built (model).
+       which print ``pixel_extracted``. ``model`` compares the model's ToT
+       at 10 ke- with the extracted pixel's at every corner.
    * - The trim logic cannot register an asynchronous HIT. Sampled at
        40 MHz it misses pulses of about 10 ns. Clocking a counter with HIT
        lets noise hits at a low trial threshold wrap the count.
@@ -132,7 +132,11 @@ Findings of the second review
      - HIT's edge sets a flag per pixel, cleared before each injection and
        read through a synchroniser after a short window. At most one count
        per injection, and HIT already high counts as a hit.
-     - Not yet: the trim search logic and its bench.
+     - ``logic`` in Icarus: pixels with spread thresholds, a noisy pixel
+       with several HIT pulses in one window and between injections, a HIT
+       stuck high (code 31), a dead pixel (code 0), HIT pulses of at least
+       10 ns not aligned with the clock, and a reset in the middle of a
+       search. The fault ``majority_at_eight`` must fail it.
    * - The direction of the trim code was not defined, so the DAC and the
        search logic could assume opposite signs and both benches pass.
      - Trim search diverges on silicon
@@ -140,7 +144,7 @@ Findings of the second review
        units to OUTN.
      - ``trim`` fails when threshold(31) is not above threshold(0).
        ``tests/test_benches.py`` has a reversed DAC that must fail. The
-       behavioural pixel of the logic bench must use the same sign (not yet).
+       behavioural pixel of ``logic`` raises its threshold with the code.
 
 Findings of the review of the drawn pixel
 -----------------------------------------
@@ -170,15 +174,19 @@ Findings of the review of the drawn pixel
        schematic. The layout fault's build reruns ``make layout``.
      - The ``[[fault]]`` entries of ``signoff/pixel.toml`` and
        ``signoff/pixel_layout.toml``, each shown to fail its row without a
-       crash. The fault that moves the model's figure is not yet built
-       (model).
+       crash. ``wide_feedback_tail`` widens the feedback tail of the
+       schematic, which the model's block benches simulate and the drawn
+       pixel does not, and ``model_tot`` must fail.
    * - A model with a tanh discharge of (IK - Ileak)/2 and a memoryless
        comparator gives about 110 ns of ToT at 10 ke-, against 152 to
        190 ns on the transistors.
      - Row model_tot fails
      - The discharge is fitted to a DC sweep of the feedback block, and the
        comparator gets a lag fitted to its block bench.
-     - Not yet: the model and its bench.
+     - ``model`` at every corner, ff_hot first, with the model's and the
+       pixel's ToT from 2 to 20 ke- printed side by side. The block benches
+       also needed the drawn pixel's wiring (design notes, "Model ToT short
+       of the drawn pixel").
    * - The walk at ff_hot was 19.9 ns with no wire load on the comparator's
        inner nodes, and about 1.3 fF of drawn wiring on X was expected to
        take it to 25 ns.
