@@ -1,6 +1,5 @@
 """Recovery after a large hit"""
 
-import re
 import sys
 
 import numpy as np
@@ -19,15 +18,14 @@ REFERENCE_SPREAD = 30.0
 SHIFT_GUESS = 400.0
 
 # Between the hit and the test charge the step is left to the error control,
-# within the first of GAP_STEPS. After the test charge a breakpoint every
+# within GAP_STEP. After the test charge a breakpoint every
 # step/TICK_FRACTION holds the step under the given one, because ngspice
 # restarts at a tenth of the spacing or less after each breakpoint and at
 # most doubles the step. A global 2 ns limit took 106 s of CPU for one 50 us
-# run at tt, and this one 6 s, with HIT's rise within 25 ps of it. One ToT
-# run at ss_cold stalled with the 100 ns limit and ran with 10 ns.
-GAP_STEPS = (100e-9, 10e-9)
+# run at tt, and a 100 ns gap limit 6 s, with HIT's rise within 25 ps of it,
+# but that limit stalled one ToT run at ss_cold with "timestep too small".
+GAP_STEP = 20e-9
 TICK_FRACTION = 0.4
-STALL = re.compile(r"timestep too small", re.IGNORECASE)
 
 
 def ticks(start, span, step):
@@ -53,23 +51,6 @@ def injection_source():
         f" {{tinj}} {after_hit} {{tinj+1n}} {after_test})",
         "RINJ inj_src inj 50",
     ]
-
-
-def run_finer(run, steps, name="run"):
-    """Return run(step) for the first step whose run does not stall.
-
-    A stall depends on the steps that the solver happened to take, not on
-    the circuit, so a finer limit is tried before the run counts as failed.
-    """
-    if not steps:
-        raise ValueError("no step to run with")
-    for step, finer in zip(steps, list(steps[1:]) + [None]):
-        try:
-            return run(step)
-        except BenchError as error:
-            if finer is None or not STALL.search(str(error)):
-                raise
-            report(f"  {name}: {error}; repeated with a {finer * 1e9:g} ns limit")
 
 
 def after_hit(time, hit, inj, vdd, hit_time, injection_time):
@@ -124,15 +105,10 @@ class RecoveryPixel(Pixel):
             control.append(f"stop when v(hit) < {level:.6g} when time > {injection_time:.9g}")
         elif stop is not None:
             raise ValueError(f"stop must be 'rise', 'fall' or None, not {stop!r}")
-        end = injection_time + window
+        control.append(f"tran {GAP_STEP:.6g} {injection_time + window:.9g}")
 
         title = f"{self.name} {charge:.0f} e- {describe(params)}"
-        vectors = ["v(hit)", "v(inj)"]
-        waves, _ = run_finer(
-            lambda gap: self.simulator.run(title, params, body, control + [f"tran {gap:.6g} {end:.9g}"], vectors),
-            GAP_STEPS,
-            self.name,
-        )
+        waves, _ = self.simulator.run(title, params, body, control, ["v(hit)", "v(inj)"])
         time, hit, inj = waves["time"], waves["v(hit)"], waves["v(inj)"]
         if params["hit_charge"]:
             return after_hit(time, hit, inj, self.vdd, INJECTION_TIME, injection_time)

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from pixelbench.recovery import DELAYS, after_hit, injection_source, measure_recovery, run_finer, tick_source, ticks
+from pixelbench.recovery import DELAYS, after_hit, injection_source, measure_recovery, tick_source, ticks
 from pixelbench.search import PixelSearch
 from pixelbench.spice import BenchError, Figures
 
@@ -135,42 +135,3 @@ def test_recovery_figures_follow_the_shift(shift0):
         assert figures[f"tot_2ke_{label}_ns"] == pytest.approx((1000 - expected) * 0.1, abs=2)
     assert figures["tot_2ke_ns"] == pytest.approx(100, abs=2)
 
-
-# finer steps where the solver stalls
-
-def stalling(stalls, message="ngspice reported: doAnalyses: TRAN:  Timestep too small; time = 2.03805e-06"):
-    calls = []
-
-    def run(step):
-        calls.append(step)
-        if len(calls) <= stalls:
-            raise BenchError(message)
-        return f"ran with {step:g}"
-
-    return run, calls
-
-
-def test_stall_is_repeated_with_the_finer_step():
-    run, calls = stalling(1)
-    assert run_finer(run, (100e-9, 10e-9)) == "ran with 1e-08"
-    assert calls == [100e-9, 10e-9]
-
-
-def test_no_stall_runs_once():
-    run, calls = stalling(0)
-    assert run_finer(run, (100e-9, 10e-9)) == "ran with 1e-07"
-    assert calls == [100e-9]
-
-
-def test_stall_at_the_finest_step_fails():
-    run, calls = stalling(2)
-    with pytest.raises(BenchError, match="Timestep too small"):
-        run_finer(run, (100e-9, 10e-9))
-    assert calls == [100e-9, 10e-9]
-
-
-def test_other_failure_is_not_repeated():
-    run, calls = stalling(1, "ngspice reported: Error: unknown subckt")
-    with pytest.raises(BenchError, match="unknown subckt"):
-        run_finer(run, (100e-9, 10e-9))
-    assert calls == [100e-9]
