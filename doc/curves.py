@@ -18,7 +18,7 @@ COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 SIZE = (6.4, 4.2)
 DPI = 100
 
-# the plan's recovery budget and the specification's ENC limit
+# recovery budget and the specification's ENC limit
 SHIFT_BUDGET_US = 5.0
 SHIFT_BUDGET_E = 200.0
 ENC_LIMIT_FF = 100.0
@@ -27,7 +27,8 @@ ENC_LIMIT_E = 150.0
 # histogram bin of the thresholds
 BIN_E = 50.0
 
-# a figure line of a bench log, written from the first column
+# Figure lines start in the first column, so that the indented code lines of
+# a traceback in the same log never pass for figures.
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
@@ -224,7 +225,8 @@ def plot_enc(curves, path):
     axes.plot([ENC_LIMIT_FF], [ENC_LIMIT_E], "kv", label=f"limit at {ENC_LIMIT_FF:g} fF")
     axes.set_xlabel("Detector capacitance Cdet (fF)")
     axes.set_ylabel("ENC (e- rms)")
-    axes.set_ylim(bottom=0)
+    highest = max(max(enc for _, enc in points) for points in curves.values())
+    axes.set_ylim(0, 1.1 * max(highest, ENC_LIMIT_E))
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize="small")
     figure.tight_layout()

@@ -44,11 +44,11 @@ def tick_source(times, per_line=16):
 
 def injection_source():
     """INJ resting high, falling by the hit at thit and by the test charge at tinj, and never returning."""
-    after_hit = "{vinj_rest - hit_charge*qe/cinj}"
-    after_test = "{vinj_rest - (hit_charge + qinj)*qe/cinj}"
+    hit_level = "{vinj_rest - hit_charge*qe/cinj}"
+    test_level = "{vinj_rest - (hit_charge + qinj)*qe/cinj}"
     return [
-        f"VINJ inj_src 0 PWL(0 {{vinj_rest}} {{thit}} {{vinj_rest}} {{thit+1n}} {after_hit}"
-        f" {{tinj}} {after_hit} {{tinj+1n}} {after_test})",
+        f"VINJ inj_src 0 PWL(0 {{vinj_rest}} {{thit}} {{vinj_rest}} {{thit+1n}} {hit_level}"
+        f" {{tinj}} {hit_level} {{tinj+1n}} {test_level})",
         "RINJ inj_src inj 50",
     ]
 

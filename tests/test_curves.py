@@ -34,6 +34,12 @@ def test_figure_lines_only_from_the_first_column(runs):
     assert "recovery" not in figures
 
 
+def test_indented_lines_are_not_figures(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("Traceback (most recent call last):\n    shift_5us_e = measure()\nshift_5us_e = 150.0\n")
+    assert curves.read_figures(log, "recovery") == {"shift_5us_e": 150.0}
+
+
 def test_garbled_figure_fails(runs):
     with pytest.raises(DataError, match="tot_2ke_2us_ns is not a number"):
         curves.read_figures(runs / "recovery_garbled.log", "recovery")

@@ -134,4 +134,3 @@ def test_recovery_figures_follow_the_shift(shift0):
         assert figures[f"threshold_{label}_e"] - figures["threshold_e"] == pytest.approx(figures[f"shift_{label}_e"])
         assert figures[f"tot_2ke_{label}_ns"] == pytest.approx((1000 - expected) * 0.1, abs=2)
     assert figures["tot_2ke_ns"] == pytest.approx(100, abs=2)
-
