@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := signoff/pixel.toml signoff/pixel_layout.toml
 CROSSINGS := ss_hot_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all function test unit layout model signoff blocks crossings noise-terms clean
+.PHONY: all function test unit layout model signoff blocks crossings noise-terms curves clean
 
 all: function
 
@@ -64,6 +64,15 @@ crossings: layout model
 # ENC by block on the schematic at ff_hot, outside CI
 noise-terms: model
 	$(SIGNOFF) sim --schematic --out build/signoff/noise_terms signoff/pixel.toml noise_terms --corner ff_hot
+
+# the datasheet's curves on the drawn pixel, outside CI
+curves: layout model
+	$(SIGNOFF) sim -j 8 --out build/signoff/model signoff/pixel.toml model --corner tt,ss_cold,ff_hot
+	$(SIGNOFF) sim -j 8 --out build/signoff/recovery signoff/pixel.toml recovery --corner tt,ss_cold,ff_hot
+	$(SIGNOFF) sim -j 8 --out build/signoff/enc_cdet signoff/pixel.toml noise --corner tt,ss_cold,ff_hot --at cdet=0f,50f,100f,150f,200f
+	$(SIGNOFF) sim -j 8 --out build/signoff/trim_tt signoff/pixel.toml trim --corner tt --samples 30
+	$(PYTHON) doc/curves.py --tot build/signoff/model --scurves build/signoff/model --recovery build/signoff/recovery \
+		--enc build/signoff/enc_cdet --trim build/signoff/trim_tt
 
 clean:
 	rm -rf build

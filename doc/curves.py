@@ -27,6 +27,10 @@ ENC_LIMIT_E = 150.0
 # histogram bin of the thresholds
 BIN_E = 50.0
 
+# S-curve axis and the stable threshold's rule
+SCURVE_CHARGE_E = 2000.0
+TRIMMED_SPREAD_E = 80.0
+
 # Figure lines start in the first column, so that the indented code lines of
 # a traceback in the same log never pass for figures.
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
@@ -173,6 +177,77 @@ def read_trim(run):
     return {"untrimmed_e": untrimmed, "trimmed_e": trimmed}
 
 
+def read_columns(path, columns):
+    """Rows of numbers under '#' comment lines, each with the given count of columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise DataError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise DataError(f"{path}:{number}: not a number in {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise DataError(f"{path}:{number}: a value is not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise DataError(f"{path} has {len(rows)} rows, at least two are needed")
+    return rows
+
+
+def model_folders(run):
+    folders = sorted(path for path in (Path(run) / "spec" / "model").glob("*") if path.is_dir())
+    if not folders:
+        raise DataError(f"{run} holds no model run")
+    return folders
+
+
+def read_tot(run):
+    """ToT of the model and of the drawn pixel against charge, for each corner."""
+    corners = {}
+    for folder in model_folders(run):
+        log = folder / "command.log"
+        require(read_figures(log, "model"), ["tot_error_pct", "pixel_extracted"], log)
+        rows = read_columns(folder / "tot.txt", 3)
+        charges = [row[0] for row in rows]
+        if charges != sorted(charges) or len(set(charges)) != len(charges):
+            raise DataError(f"{folder / 'tot.txt'}: the charges do not rise")
+        corners[folder.name] = {
+            "charge_ke": [row[0] / 1000 for row in rows],
+            "model_ns": [row[1] for row in rows],
+            "pixel_ns": [row[2] for row in rows],
+        }
+    return corners
+
+
+def read_scurves(run):
+    """The model's 1 ke- threshold, its stable threshold and the ENC, for each corner."""
+    corners = {}
+    for folder in model_folders(run):
+        log = folder / "command.log"
+        figures = read_figures(log, "model")
+        require(figures, ["model_threshold_e", "stable_threshold_e", "enc_e", "pixel_extracted"], log)
+        if not figures["enc_e"] > 0:
+            raise DataError(f"{log}: ENC is {figures['enc_e']}")
+        corners[folder.name] = {
+            "threshold_e": figures["model_threshold_e"],
+            "stable_e": figures["stable_threshold_e"],
+            "enc_e": figures["enc_e"],
+        }
+    return corners
+
+
+def scurve(charge, threshold, enc):
+    """Probability that a charge fires a pixel of the given threshold and ENC."""
+    return 0.5 * math.erfc((threshold - charge) / (math.sqrt(2) * enc))
+
+
 def sigma(values):
     """Sample standard deviation."""
     mean = sum(values) / len(values)
@@ -250,10 +325,63 @@ def plot_trim(thresholds, path):
     pyplot.close(figure)
 
 
+def plot_tot(corners, path):
+    figure, axes = pyplot.subplots(figsize=SIZE, dpi=DPI)
+    for corner in corner_order(corners):
+        data = corners[corner]
+        colour = COLOURS.get(corner)
+        axes.plot(data["charge_ke"], data["pixel_ns"], "o-", color=colour, label=f"{corner}, drawn pixel")
+        axes.plot(data["charge_ke"], data["model_ns"], "s--", color=colour, label=f"{corner}, model")
+    axes.set_xlabel("Charge (ke-)")
+    axes.set_ylabel("ToT (ns)")
+    axes.set_ylim(bottom=0)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize="small", ncol=2)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    pyplot.close(figure)
+
+
+def plot_scurves(corners, path):
+    charges = [SCURVE_CHARGE_E * index / 400 for index in range(401)]
+    figure, axes = pyplot.subplots(figsize=SIZE, dpi=DPI)
+    for corner in corner_order(corners):
+        data = corners[corner]
+        colour = COLOURS.get(corner)
+        axes.plot(
+            charges,
+            [scurve(charge, data["threshold_e"], data["enc_e"]) for charge in charges],
+            color=colour,
+            label=f"{corner}, {data['threshold_e']:.0f} e-, ENC {data['enc_e']:.0f} e-",
+        )
+
+    # the stable setting at tt: the mean pixel and one 3 sigma below it
+    if "tt" in corners:
+        data = corners["tt"]
+        low = data["stable_e"] - 3 * TRIMMED_SPREAD_E
+        for threshold, style, name in ((data["stable_e"], "--", "stable mean"), (low, ":", "3 sigma below")):
+            axes.plot(
+                charges,
+                [scurve(charge, threshold, data["enc_e"]) for charge in charges],
+                color="grey",
+                linestyle=style,
+                label=f"tt {name}, {threshold:.0f} e-",
+            )
+    axes.set_xlabel("Injected charge (e-)")
+    axes.set_ylabel("Hit probability")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize="small")
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    pyplot.close(figure)
+
+
 FIGURES = {
     "recovery": (read_recovery, plot_recovery, "recovery.png"),
     "enc": (read_enc, plot_enc, "enc_cdet.png"),
     "trim": (read_trim, plot_trim, "threshold_trim.png"),
+    "tot": (read_tot, plot_tot, "tot_charge.png"),
+    "scurves": (read_scurves, plot_scurves, "scurves.png"),
 }
 
 

@@ -66,8 +66,8 @@ Findings of the first review
        replica-biased high-resistance element with at least 10 us. Burst
        spacing 5 us.
      - ``function`` (the 2 ke- after the 20 ke- hit). ``precomp_block``
-       prints the undershoot. The recovery run for the datasheet is not yet
-       made (datasheet).
+       prints the undershoot. ``recovery`` measures the threshold 2 to 50 us
+       after a 20 ke- hit on the drawn pixel, for the datasheet.
    * - The trim step referred to the input grows with temperature while the
        offsets do not, so a half range of 3 sigma at tt covers 2.3 sigma at
        -40 C.

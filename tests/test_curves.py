@@ -204,3 +204,52 @@ def test_bad_run_draws_nothing(runs, tmp_path):
     status = curves.main(["--enc", str(runs / "enc"), "--trim", str(tmp_path / "absent"), "--out", str(tmp_path)])
     assert status == 1
     assert not list(tmp_path.glob("*.png"))
+
+
+# model curves
+
+def test_tot_reads_both_curves(runs):
+    corners = curves.read_tot(runs / "model")
+    assert corners["tt"]["charge_ke"] == [2.0, 5.0, 10.0, 20.0]
+    assert corners["tt"]["model_ns"][2] == pytest.approx(195.33)
+    assert corners["tt"]["pixel_ns"][2] == pytest.approx(203.76)
+
+
+def test_tot_refuses_garbled_and_falling_rows(runs, tmp_path):
+    run = copy_run(runs, "model", tmp_path)
+    table = run / "spec" / "model" / "tt" / "tot.txt"
+    text = table.read_text()
+    table.write_text(text.replace("142.400", "fast"))
+    with pytest.raises(DataError):
+        curves.read_tot(run)
+    table.write_text(text.replace("5000 ", "50000 "))
+    with pytest.raises(DataError):
+        curves.read_tot(run)
+    table.unlink()
+    with pytest.raises(DataError):
+        curves.read_tot(run)
+
+
+def test_scurves_read_the_model_figures(runs):
+    corners = curves.read_scurves(runs / "model")
+    assert corners["tt"] == {"threshold_e": 995.0, "stable_e": 820.0, "enc_e": 122.0}
+
+
+def test_scurves_refuse_a_schematic_run(runs, tmp_path):
+    run = copy_run(runs, "model", tmp_path)
+    log = run / "spec" / "model" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("pixel_extracted = 1", "pixel_extracted = 0"))
+    with pytest.raises(DataError):
+        curves.read_scurves(run)
+
+
+def test_scurve_is_half_at_the_threshold():
+    assert curves.scurve(995.0, 995.0, 122.0) == pytest.approx(0.5)
+    assert curves.scurve(995.0 + 122.0, 995.0, 122.0) == pytest.approx(0.8413, abs=1e-4)
+    assert curves.scurve(995.0 - 122.0, 995.0, 122.0) == pytest.approx(0.1587, abs=1e-4)
+
+
+def test_model_plots_are_drawn(runs, tmp_path):
+    assert curves.main(["--tot", str(runs / "model"), "--scurves", str(runs / "model"), "--out", str(tmp_path)]) == 0
+    for name in ("tot_charge.png", "scurves.png"):
+        assert image.imread(tmp_path / name).shape[:2] == (420, 640)
