@@ -84,18 +84,32 @@ foreach {instance cell x y} {
 }
 
 # Place Cinj on the IN line, 0.9 um clear of the csa's OUT plate, which
-# would otherwise add to Cf. Its top plate comes down through a TopVia1
-# island, and INJ runs to the left edge in Metal3 below IN.
+# would otherwise add to Cf
 box values 0 0 0 0
 getcell $cinj child 0 0 parent 6.9um 1.5um
 identify XCINJ
-pixel_box m6 3.9 0.1 6.3 2.32
-pixel_square via5 4.6 0.8 0.62
-pixel_square m4 4.6 0.8 0.4
-pixel_square via4 4.6 0.8 0.2
-pixel_via 4.6 0.8 via3
-pixel_hline 0 4.6 0.5
+
+# Bring INJ to the top plate from below the IN line. The TopVia1 island
+# sits at the TopMetal1 enclosure from the strap's corner, and INJ runs to
+# the left edge on Metal5 over the VSS rail. The strap spans the whole top
+# plate, because a step at the plate would leave a neck under TM1.a.
+pixel_box m6 3.67 0.1 7.72 1.74
+pixel_square via5 4.3 0.73 0.62
+pixel_box m5 0.15 0.4 4.3 0.6
+pixel_hline 0 0.6 0.5
+pixel_square m4 0.3 0.5 0.4
+pixel_square via3 0.3 0.5 0.2
+pixel_square via4 0.3 0.5 0.2
 set port(INJ) {m3 0 0.35 0.6 0.65}
+
+# Guard INJ from IN with VSS on Metal5, below the IN line and between the
+# island and the bottom plate. Magic's fringe reaches 8 um, and the guard
+# takes 0.1 fF off INJ to IN for 0.14 fF more on IN.
+pixel_box m5 0.15 1.25 5.02 1.45
+pixel_box m5 4.82 0.1 5.02 1.45
+pixel_square m4 4.92 0.3 0.4
+pixel_square via4 4.92 0.3 0.2
+pixel_via 4.92 0.3 {via2 via3}
 
 # wire IN from the csa to the feedback and the Cinj bottom plate
 pixel_via 0.45 1.6 via2
