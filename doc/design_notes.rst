@@ -106,7 +106,9 @@ decay, which costs peak and ToT. The drawn pixel gives 119.7 e- at ff_hot
 a02fc7a), less than the schematic,
 because its OUTP and OUTN carry 11 to 12 fF of wiring. That lowers the
 precomparator's bandwidth, which cuts the white noise more than the 1 ke-
-peak (36 against 43 mV).
+peak (36 against 43 mV). That run predates the change in "Test charge
+coupled into IN by the INJ wiring" below, which raised the figure to
+127.0 e-.
 
 Bias decoupling and supply steps
 --------------------------------
@@ -306,6 +308,54 @@ Dummies kept by LVS
 Precomparator outputs coupled
    The two stacked diode loads coupled 2.2 fF between OUTP and OUTN. A VSS
    Metal1 shield between them brought it to 0.9 fF.
+
+Test charge coupled into IN by the INJ wiring
+   The drawn pixel extracted 0.62 fF between INJ and IN beside the 5.1 fF
+   of Cinj, so the test charge that the benches compute from Cinj alone was
+   12% low. A lone 1.8 um cap_cmim extracts 0.13 fF between its plates. The
+   rest came from the wiring, where the TopMetal1 strap and the Metal3 line
+   of INJ ran over and beside the IN line. INJ now runs on Metal5 over the
+   VSS rail to a TopVia1 island below the IN line, and the strap reaches
+   the top plate from there. A VSS Metal5 guard runs along the IN line and
+   between the island and the bottom plate. Magic's fringe capacitance
+   reaches 8 um, so distance alone did little, and in scratch extractions
+   the same layout without the guard gave 0.39 fF.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Capacitance (fF)
+        - Before
+        - After
+      * - IN to INJ
+        - 0.62
+        - 0.29
+      * - IN to OUT
+        - 0.360
+        - 0.359
+      * - IN to xcsa_drain
+        - 0.095
+        - 0.095
+      * - IN to VSS
+        - 3.03
+        - 3.40
+      * - IN, all wiring
+        - 5.61
+        - 5.64
+      * - INJ, all wiring
+        - 1.63
+        - 1.77
+
+   The figures are sums over the netlist that ``signoff run -j 2
+   signoff/pixel_layout.toml`` extracts, on commit a852223 before and
+   80e587e after. Most of what remains is the strap over the 0.6 um Metal5
+   rim of the bottom plate, which TM1.a keeps 1.64 um wide. A TopMetal2
+   bridge, an exit above the capacitor and a Metal3 or Metal4 line all
+   coupled more in those scratch extractions. The noise deck's 1 ke- now puts 6% less charge into IN,
+   so the ENC of the drawn pixel rose from 109.7, 100.3 and 119.7 e- to
+   115.7, 105.6 and 127.0 e- at tt, ss_cold and ff_hot with the output noise
+   unchanged. The walk is 21.6, 23.0 and 23.7 ns (``signoff sim
+   signoff/pixel.toml walk function`` on 80e587e, with no counting errors).
 
 Measurement code
 ----------------

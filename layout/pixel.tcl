@@ -102,7 +102,7 @@ pixel_square via3 0.3 0.5 0.2
 pixel_square via4 0.3 0.5 0.2
 set port(INJ) {m3 0 0.35 0.6 0.65}
 
-# Guard INJ from IN with VSS on Metal5, below the IN line and between the
+# Guard INJ from IN with VSS on Metal5, along the IN line and between the
 # island and the bottom plate. Magic's fringe reaches 8 um, and the guard
 # takes 0.1 fF off INJ to IN for 0.14 fF more on IN.
 pixel_box m5 0.15 1.25 5.02 1.45
