@@ -2,7 +2,12 @@
 
 .param cdet=100f ileak=0 dvth=12m trim=16
 .param cinj_w=1.8 cinj_l=1.8
-.param cinj={cap_carea*cinj_w*cinj_l + 40e-18*2*(cinj_w+cinj_l)}
+
+* Count the 0.29 fF that the drawn pixel's INJ wiring adds between INJ and
+* IN into Cinj, so that the test charge is exact on the drawn pixel. The
+* model bench prints how far the charge it measures is from the nominal.
+.param cinj_wiring=0.29f
+.param cinj={cap_carea*cinj_w*cinj_l + 40e-18*2*(cinj_w+cinj_l) + cinj_wiring}
 .param qe=1.602177e-19 vinj_rest=1.0
 
 * bias currents from the column, ramped with the supplies

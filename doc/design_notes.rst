@@ -351,11 +351,19 @@ Test charge coupled into IN by the INJ wiring
    80e587e after. Most of what remains is the strap over the 0.6 um Metal5
    rim of the bottom plate, which TM1.a keeps 1.64 um wide. A TopMetal2
    bridge, an exit above the capacitor and a Metal3 or Metal4 line all
-   coupled more in those scratch extractions. The noise deck's 1 ke- now puts 6% less charge into IN,
-   so the ENC of the drawn pixel rose from 109.7, 100.3 and 119.7 e- to
-   115.7, 105.6 and 127.0 e- at tt, ss_cold and ff_hot with the output noise
-   unchanged. The walk is 21.6, 23.0 and 23.7 ns (``signoff sim
-   signoff/pixel.toml walk function`` on 80e587e, with no counting errors).
+   coupled more in those scratch extractions. The noise deck's 1 ke- then
+   put 6% less charge into IN, so the ENC of the drawn pixel rose from
+   109.7, 100.3 and 119.7 e- to 115.7, 105.6 and 127.0 e- at tt, ss_cold and
+   ff_hot with the output noise unchanged. The walk was 21.6, 23.0 and
+   23.7 ns (``signoff sim signoff/pixel.toml walk function`` on 80e587e,
+   with no counting errors).
+
+   The remaining 0.29 fF is now counted into the bench's Cinj
+   (``cinj_wiring`` in the column fixture), so the test charge is exact on
+   the drawn pixel. The model bench measures the charge that the INJ step
+   moves into a held IN through Cinj and the wiring that it reads from the
+   extraction, and the project row ``test_charge`` fails if that is more
+   than 2% from the nominal, for example after the layout moves.
 
 Model
 -----
@@ -372,8 +380,8 @@ Model ToT short of the drawn pixel
      estimate (the precomparator's pole goes from 11 to 15 ns), and 0.62 fF
      between INJ and IN, so its test charge was 12% above the nominal. The
      model's block benches now read these capacitors from the extracted
-     pixel in the netlist, and the model gets the charge that the preamplifier
-     bench measures through its injection source (``injection_factor``).
+     pixel in the netlist, and the INJ wiring was cut to 0.29 fF and counted
+     into the bench's Cinj (previous note).
    * A first-order lag on OUT also delayed the discharge, which the
      transistors do not, since the loop follows the feedback's slow current
      with little charge left on IN. The rise now moves the test charge onto

@@ -116,20 +116,28 @@ class Blocks:
         return fitting.fit_rise(waves["frequency"], waves["zr"] + 1j * waves["zi"])
 
     def preamplifier_pulse(self, charge):
-        """OUT and the feedback current after the test charge, and the charge that reached IN."""
+        """OUT above its rest after the test charge, and the rest."""
         params = dict(self.load_params, qinj=charge, tinj=10e-9)
         body = PREAMPLIFIER + ["VINJ inj_src 0 PWL(0 {vinj_rest} {tinj} {vinj_rest} {tinj+1n} {vinj_rest - qinj*qe/cinj})"]
         control = ["tran 0.2n 2u 0 0.5n"]
-        vectors = ["v(out)", "i(vinj)"]
-        waves, _ = self.simulator.run(f"preamplifier {charge:.0f} e-", params, body, control, vectors)
+        waves, _ = self.simulator.run(f"preamplifier {charge:.0f} e-", params, body, control, ["v(out)"])
         time = waves["time"]
         rest = float(np.interp(params["tinj"] - 1e-9, time, waves["v(out)"]))
+        return time, waves["v(out)"] - rest, rest
 
-        # The INJ source carries the charge that its step moves through Cinj
-        # and the drawn wiring, which the pixel receives.
-        during = (time >= params["tinj"]) & (time <= params["tinj"] + 20e-9)
-        delivered = abs(np.trapezoid(waves["i(vinj)"][during], time[during])) / ELECTRON
-        return time, waves["v(out)"] - rest, delivered, rest
+    def injected_charge(self, charge):
+        """Charge that the INJ step moves through Cinj and the drawn INJ wiring into a held IN, in electrons."""
+        params = dict(self.load_params, qinj=charge, tinj=10e-9)
+        body = [
+            "XCI inj in cap_cmim w={cinj_w*1e-6} l={cinj_l*1e-6}",
+            "CWJ inj in {c_injection}",
+            "VIN in 0 0",
+            "RINJ inj_src inj 50",
+            "VINJ inj_src 0 PWL(0 {vinj_rest} {tinj} {vinj_rest} {tinj+1n} {vinj_rest - qinj*qe/cinj})",
+        ]
+        control = ["tran 0.05n 40n 0 0.05n"]
+        waves, _ = self.simulator.run(f"test charge {charge:.0f} e-", params, body, control, ["i(vin)"])
+        return abs(np.trapezoid(waves["i(vin)"], waves["time"])) / ELECTRON
 
     def discharge(self):
         """The feedback's DC current into IN against OUT - VFBK, with IN and the low pass held at rest."""
@@ -347,9 +355,10 @@ def measure_parameters(setup, loads, figures):
     figures.add("rise_ns", tau_rise * 1e9, 3)
     figures.add("cf_small_signal_ff", cf_ac * 1e15, 3)
     figures.add("rise_misfit_pct", misfit * 100, 1)
-    time, out, delivered, rest = blocks.preamplifier_pulse(MAIN_CHARGE)
-    injection_factor = delivered / MAIN_CHARGE
+    time, out, rest = blocks.preamplifier_pulse(MAIN_CHARGE)
+    injection_factor = blocks.injected_charge(MAIN_CHARGE) / MAIN_CHARGE
     figures.add("injection_factor", injection_factor, 4)
+    figures.add("injection_error_pct", 100 * abs(injection_factor - 1), 2)
     peak = float(np.max(out))
     cf = fitting.effective_cf(time, out, lambda volts: i_discharge * np.tanh(volts / v_width), CF_LEVEL * peak)
     figures.add("cf_ff", cf * 1e15, 3)
