@@ -17,9 +17,9 @@ export FAST_LIB_FILES = $(PLATFORM_HOME)/ihp-sg13g2/lib/sg13g2_stdcell_fast_1p32
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-export CORE_UTILIZATION = 50
+export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY = 0.65
+export PLACE_DENSITY = 0.55
 
 # Widen the margin from 17.5 um, so that the pins' routes can turn between the
 # die edge and the via stacks of the power ring.
