@@ -10,7 +10,7 @@ export VERILOG_FILES = $(TRIM_SEARCH_RTL)
 export SDC_FILE = $(FLOW_DIR)trim_search.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# corners
+# corners, with hold repaired to 0.1 ns
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_HOME)/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_HOME)/ihp-sg13g2/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
