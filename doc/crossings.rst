@@ -45,6 +45,13 @@ circuits, and the phase margins at ss_cold_bcs, which were measured again
 after the loop bench learned to wrap its phase (the first run printed 442 and
 424 degrees there). A figure outside its limit or target is marked "missed".
 
+These runs predate the rerouting of INJ, which cut its wiring coupling into
+IN from 0.62 to 0.29 fF, and the count of that coupling into the bench's Cinj
+(design notes, "Test charge coupled into IN by the INJ wiring"). Their test
+charge was about 12% above the nominal, so their ENC figures read about 12%
+low and their thresholds about 12% high in electrons. Only the walk at
+ss_hot_low was run again afterwards, at commit 654e888: 29.5 ns.
+
 .. list-table::
    :header-rows: 1
 

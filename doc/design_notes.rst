@@ -176,7 +176,8 @@ Walk of the drawn pixel at its limit
    covers it 4.2 times.
 
 Walk missed at ss, 85 C and 1.14 V
-   The walk is 28.9 ns on the drawn pixel at that crossing (limit 25 ns),
+   The walk is 29.5 ns on the drawn pixel at that crossing (limit 25 ns,
+   28.9 ns before the INJ rerouting),
    and 25.0 ns on the schematic. After the precomparator's output crosses
    the threshold, X takes about 19 ns to rise from 0.05 V to the point
    where the common-source stage trips, which is about 0.45 V at ss and

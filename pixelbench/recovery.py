@@ -95,8 +95,11 @@ class RecoveryPixel(Pixel):
         injection_time = INJECTION_TIME + params["hit_delay"]
         params.update(qinj=charge, thit=INJECTION_TIME, tinj=injection_time)
 
-        # the test charge and its breakpoints
+        # The test charge and its breakpoints. The tighter tolerances are
+        # those of the start-up run, because the bias lines stalled two runs
+        # of the drawn pixel with "timestep too small" at the default ones.
         body = injection_source() + tick_source(ticks(injection_time, window, step))
+        body.append(".options abstol=1e-13 chgtol=1e-16")
         control = ["save v(hit) v(inj)"]
         level = 0.5 * self.vdd
         if stop == "rise":

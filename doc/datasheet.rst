@@ -1,0 +1,506 @@
+bantam-pixel datasheet
+======================
+
+bantam-pixel is the analog front end of one pixel of a hybrid pixel detector
+for photon-counting X-ray imaging, on IHP SG13G2 with the 1.2 V sg13_lv
+devices. The sensor is bump-bonded to IN and delivers electrons. Each hit
+gives one HIT pulse, which rises when the signal crosses the pixel's
+threshold and stays high for a time over threshold (ToT) that grows with the
+charge. You count the HIT pulses, and can read their width for the energy.
+The pixel draws 4.9 uA (5.9 uW at 1.2 V), holds 150 e- rms of noise or less
+at 100 fF of detector capacitance, and measures 53.9 um x 30.25 um.
+
+The front end carries the FE65-P2 differential front end over to this
+process. Its feedback is a Krummenacher network, which discharges the
+preamplifier with a constant current and sources the sensor's leakage, so
+the ToT is close to linear in the charge and the baseline holds with up to
+10 nA of leakage.
+
+Block diagram
+-------------
+
+::
+
+              Cinj                         Cc   +-----------+        +------------+
+    INJ ----||----+                  +----||----| precomp   |--OUTP--| comparator |--> HIT
+                  |   +--------+     |          | PMOS pair |--OUTN--| pair + CS  |
+    IN (bump) ----+---| csa    |-OUT-+   VREF ~~| NMOS diode|        | + inverter |
+    Cdet, Ileak   |   | Cf     |    VTH ~~~~~~~~| loads     |        +------------+
+    (out of IN)   |   +--------+   VFBK --||----|           |
+                  +---| feedback |<-OUT         +-----------+
+                      | Krummen. |                  ^   ^
+                      +----------+             trim_dac (TRIM4..0)
+                   pixel_bias (column) --> every bias line
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Block
+     - Current (tt)
+     - Function
+   * - Preamplifier (``csa``)
+     - 4.0 uA
+     - Straight cascode with a 4.1 fF cap_cmim feedback capacitor. The input
+       device runs in weak inversion for the most gm per current.
+   * - Feedback (``feedback``)
+     - 30 nA
+     - Krummenacher pair with a 30 nA tail. A hit is discharged at up to
+       (IK - Ileak)/2, about 15 nA, and the compensation mirror sources the
+       leakage through a 30 us low pass.
+   * - Precomparator (``precomp``)
+     - 0.7 uA
+     - AC-coupled PMOS pair with NMOS diode loads and a gain of 2.4 to 2.7.
+       One input follows OUT, the other VFBK, and their high-resistance
+       bias elements hold VREF and VTH with a 40 us high pass.
+   * - Trim DAC (``trim_dac``)
+     - 0.1 uA
+     - 5-bit binary current DAC that steers each unit to OUTP or OUTN.
+   * - Comparator (``comparator``)
+     - 1.0 uA
+     - Differential pair with a mirror load, a common-source stage and a
+       minimum inverter that drives HIT.
+
+Operation
+---------
+
+The column periphery (``pixel_bias``) turns ten bias currents into the bias
+lines of every pixel in the column. You set the global threshold with the
+voltage dVTH between VTH and VREF. At typical conditions, 1 ke- needs about
+@@DVTH_TT@@ mV, and the threshold rises by about 115 e- per mV. The trim code of each
+pixel moves its own threshold: code 16 is the untrimmed setting, and a higher
+code raises the threshold by about 81 e- a step. The trim search logic finds
+the codes of a column (see "Trim search logic" below).
+
+A falling step on INJ injects a test charge of Cinj times the step. Cinj is
+5.1 fF at typical, and the drawn INJ wiring adds 0.29 fF, which you must
+count too. INJ must rest high and return on a ramp of 10 us or more, so that
+the opposite charge stays under 0.3 nA.
+
+HIT rises about @@DELAY20@@ ns after 20 ke- and about @@DELAY15@@ ns after 1.5 ke- at a 1 ke-
+threshold, and stays high for roughly 100 ns at 2 ke- and 300 ns at 20 ke-
+(`ToT against charge`_). A large hit leaves the threshold slightly raised for
+tens of microseconds (`Recovery after a large hit`_). With sensor leakage
+the discharge current falls to (IK - Ileak)/2, so the ToT at 10 ke- grows
+by 34 to 46% at 10 nA (feedback block bench), while the threshold moves by @@LEAK_MAX@@ e- at most. After power-up the
+pixel settles within @@SETTLE_MAX@@ us.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Port
+     - Kind
+     - Function
+   * - IN
+     - analog in
+     - Bump to the sensor. Electrons arrive here, and the sensor's leakage
+       is drawn out of it (up to 10 nA).
+   * - INJ
+     - analog in
+     - Test charge. It rests high, and a falling step of dV injects
+       (Cinj + 0.29 fF) times dV of electrons.
+   * - HIT
+     - digital out
+     - High while the signal is above threshold. Load: one kit flip-flop
+       input.
+   * - TRIM4..TRIM0
+     - digital in
+     - Static trim code, TRIM4 is the MSB. Code 16 is untrimmed, and a
+       higher code raises the threshold.
+   * - VTH
+     - analog in
+     - VREF plus the global threshold voltage dVTH.
+   * - VBP_CSA, VCAS, VBP_FB, VBN_LP, VFBK, VBP_PC, VBP_CMP, VBP_DAC, VREF,
+       VBR
+     - bias
+     - From ``pixel_bias``, shared by a column. VBP_CSA and VBP_FB pass an
+       11 MOhm PMOS in the pixel, and every VBP line is decoupled to the
+       pixel's own VDD.
+   * - VDD, VSS
+     - supply
+     - 1.14 to 1.26 V.
+
+Bias currents
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Line
+     - Current
+     - Master in ``pixel_bias``
+   * - VBP_CSA
+     - 4 uA out
+     - PMOS diode, 1:1 to the preamplifier load
+   * - VCAS
+     - 2 uA in
+     - NMOS diode in strong inversion
+   * - VBP_FB
+     - 30 nA out
+     - PMOS diode, 1:1 to the feedback tail IK
+   * - VBN_LP
+     - 15 nA in
+     - replica of the feedback's low-pass element
+   * - VFBK
+     - 4 uA in
+     - rppd resistor, about 0.42 V
+   * - VBP_PC
+     - 0.1 uA out
+     - PMOS diode, 1:7 to the precomparator tail
+   * - VBP_CMP
+     - 0.5 uA out
+     - PMOS diode, 1:1 to the comparator's tail and load
+   * - VBP_DAC
+     - 12 nA out
+     - PMOS diode, four DAC units of 3 nA
+   * - VBR, VREF
+     - 2.9 nA in
+     - follower replica of the precomparator's input elements, with a
+       power-up hold
+
+Results
+-------
+
+@@RESULTS@@
+
+Curves
+------
+
+The curves are drawn by ``doc/curves.py`` from the run folders that
+``make curves`` leaves, and the layout by ``layout/plot.py`` through
+``make layout-png``. @@CURVES_RUN@@
+
+ToT against charge
+~~~~~~~~~~~~~~~~~~
+
+.. figure:: tot_charge.png
+
+   ToT against charge, drawn pixel (solid) and model (dashed)
+
+The model follows the drawn pixel within 3 to 4% at 10 ke- and within 6%
+at 20 ke-, but falls 17 to 19% short at 2 ke-, where the precomparator's lag
+after a small pulse is longer than its small-signal pole (`Model`_).
+
+S-curves and the stable threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: scurves.png
+
+   S-curves at a 1 ke- threshold, and at the stable threshold at tt
+
+An S-curve is the hit probability against the injected charge. It is computed
+from the model's threshold and the ENC of the drawn pixel through an error
+function, 0.5 erfc((T - Q) / (sqrt(2) ENC)). The stable threshold is the
+lowest mean threshold at which a pixel 3 x 80 e- below the mean still fires
+on noise with a probability under 1e-6 per 25 ns, that is the S-curve at zero
+charge. It is 240 e- plus 4.75 times the ENC: 817, 766 and 877 e- at tt,
+ss_cold and ff_hot, above the specification's stretch figure of 600 e-.
+
+Threshold distribution before and after trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: threshold_trim.png
+
+   Thresholds of 30 mismatch samples at tt, untrimmed and trimmed
+
+Each of 30 fixed-seed mismatch samples of the drawn pixel at tt was searched
+for its untrimmed threshold (code 16), its thresholds at codes 0 and 31, its
+code for 1 ke- and its trimmed threshold, each to 10 e-. The untrimmed spread
+is 295.7 e- rms and the trimmed spread 30.7 e- rms, against the
+specification's 80 e-. The trim's half range is 1255 e-, 4.2 times the
+untrimmed spread, so one step is 81 e-, and its quantisation alone gives
+about 23 e- rms. These figures come from ``signoff sim -j 4
+signoff/pixel.toml trim --corner tt --samples 30`` at commit 654e888.
+
+ENC against detector capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: enc_cdet.png
+
+   ENC against Cdet, drawn pixel
+
+The ENC grows by 0.20 to 0.24 e- per fF of detector capacitance. At zero
+Cdet 88 to 114 e- remain, mostly the feedback's parallel noise, which does
+not fall with Cdet. The specification's 150 e- applies at 100 fF, and at
+200 fF the ENC reaches 159 e- at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cdet (fF)
+     - 0
+     - 50
+     - 100
+     - 150
+     - 200
+   * - ENC at tt (e- rms)
+     - 103.9
+     - 111.3
+     - 121.5
+     - 132.6
+     - 144.0
+   * - ENC at ss_cold (e- rms)
+     - 88.2
+     - 98.3
+     - 110.7
+     - 123.4
+     - 136.2
+   * - ENC at ff_hot (e- rms)
+     - 114.1
+     - 122.6
+     - 134.0
+     - 146.2
+     - 158.8
+
+Recovery after a large hit
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: recovery.png
+
+   Threshold shift and ToT of 2 ke- after a 20 ke- hit, drawn pixel
+
+A large hit raises the threshold that the hits after it see. The
+precomparator's high pass undershoots when OUT returns, and the feedback's
+low-pass node drifts while OUT is high. After 20 ke- the shift of a 1 ke-
+threshold is largest near 5 us, 106 to 123 e-, within the 200 e- that the
+design allows 5 us after such a hit. It is still 102 to 110 e- at 10 us, and
+by 50 us the threshold sits about 20 e- below its value with no hit. A 2 ke-
+hit 5 us after the large one is 7 to 8% shorter than with no hit before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay after 20 ke- (us)
+     - 2
+     - 5
+     - 10
+     - 20
+     - 50
+   * - Shift at tt (e-)
+     - 72
+     - 106
+     - 102
+     - 44
+     - -20
+   * - Shift at ss_cold (e-)
+     - 72
+     - 123
+     - 110
+     - 42
+     - -21
+   * - Shift at ff_hot (e-)
+     - 78
+     - 112
+     - 102
+     - 33
+     - -21
+   * - ToT of 2 ke- at tt (ns), 92.2 with no hit
+     - 87.6
+     - 85.2
+     - 85.7
+     - 89.2
+     - 93.2
+
+The ``recovery`` bench sets dVTH for a 1 ke- threshold at its corner, finds
+the threshold of a test charge injected 2 to 50 us after 20 ke- to 10 e-, and
+subtracts the threshold found in the same testbench with no hit before it.
+INJ rests high, and both charges are 1 ns falling edges. The figures come
+from ``signoff sim -j 2 signoff/pixel.toml recovery --corner
+tt,ss_cold,ff_hot`` at commit 654e888, with no leakage.
+
+Layout
+~~~~~~
+
+.. figure:: pixel_layout.png
+
+   The drawn pixel, 53.9 um x 30.25 um
+
+The pixel is drawn in Magic from the kit's device generators and cap_cmim,
+with zero DRC errors and an LVS match. The MIM capacitors sit over the
+devices. IN enters at the bottom left, away from HIT at the bottom right and
+from the trim lines at the top, and the column lines run the full height on
+Metal4. The pixel does not tile yet: the DAC's VDD rail and the trim pins
+reach its top edge in Metal2.
+
+Model
+-----
+
+``model/pixel_fe.va`` is a continuous-time Verilog-A model of the pixel,
+compiled by OpenVAF (``make model``) and loaded by ngspice as
+``build/model/pixel_fe.osdi``. It has no events. Its ports are IN, where
+the current drawn out is the test charge, dVTH as a voltage, and HIT.
+
+* The test charge lands on IN and moves onto Cf with a first-order rise of
+  ``tau_rise``.
+* The feedback discharges Cf with ``i_discharge`` tanh(OUT / ``v_width``),
+  OUT taken above its rest.
+* The precomparator gives ``gain`` (OUT - ``v_threshold`` -
+  ``threshold_per_dvth`` dVTH), through one pole of ``tau_precomparator``.
+* The comparator follows tanh of that over ``v_linear`` with a lag of
+  ``tau_on`` when it rises and ``tau_off`` when it falls, and drives HIT.
+
+The ``model`` bench takes every parameter from block simulations at the
+corner, with the drawn pixel's wiring capacitance read from its extraction,
+and never from the pixel's own ToT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 10 10 10
+
+   * - Parameter
+     - From
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``cf`` (fF)
+     - Charge per volt that the DC discharge law removes along the
+       preamplifier's own 10 ke- pulse, from its peak to 10% of it
+     - 5.37
+     - 5.96
+     - 5.14
+   * - ``tau_rise`` (ns)
+     - Fit of the preamplifier's transimpedance with 100 fF on IN
+     - 12.0
+     - 18.3
+     - 13.2
+   * - ``i_discharge`` (nA)
+     - Fit of a DC sweep of the feedback's current against OUT - VFBK,
+       with IN and the low-pass node held at rest
+     - 15.0
+     - 12.6
+     - 15.1
+   * - ``v_width`` (mV)
+     - The same fit
+     - 129
+     - 92
+     - 149
+   * - ``gain``
+     - Precomparator's gain from OUT to OUTP - OUTN at 1 MHz
+     - 1.77
+     - 1.58
+     - 1.78
+   * - ``tau_precomparator`` (ns)
+     - One-pole fit of the same gain up to 30 MHz
+     - 12.9
+     - 10.2
+     - 15.0
+   * - ``v_threshold`` (mV)
+     - OUT ramps at 100 and 50 mV/us through the precomparator, DAC and
+       comparator, extrapolated to zero rate
+     - 1.3
+     - 2.3
+     - -2.0
+   * - ``threshold_per_dvth``
+     - The same ramps at two dVTH
+     - 1.57
+     - 1.54
+     - 1.67
+   * - ``v_linear`` (mV)
+     - Fit of the comparator's delays at 10 and 100 mV of overdrive
+     - 69.7
+     - 61.9
+     - 72.1
+   * - ``tau_on``, ``tau_off`` (ns)
+     - The same fit, rising and falling
+     - 10.4, 12.5
+     - 10.8, 12.4
+     - 9.8, 12.5
+
+The model's ToT at 10 ke- is 3 to 4% short of the drawn pixel's at every
+corner. It does not model the leakage, the trim code, the high pass or the
+noise, and its 2 ke- ToT is 17 to 19% short.
+
+Trim search logic
+-----------------
+
+``rtl/trim_search.sv`` finds the trim codes of a column of 32 pixels at
+40 MHz by successive approximation from the MSB, with 16 injections of the
+target charge a bit, 10 us apart. A pixel keeps its trial bit when more than
+8 of them fire it. HIT is never sampled by the clock: it sets a flag per
+pixel, which is cleared before each injection and read through a two-stage
+synchroniser 500 ns after it. A search takes 806 us. The overview of the
+project (section "Trim search logic") has its ports and registers.
+
+@@LOGIC@@
+
+Changes from the 65 nm original
+-------------------------------
+
+The front end follows the FE65-P2 differential front end, as described in the
+FE65-P2 talk slides on the RD53 65 nm pixel prototype (TWEPP 2017, slides
+"Analog Front-End", "Analog Versions", "Diff. Front-End Schematic" and
+"Threshold Performance"). These are the changes and the reason for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Part
+     - FE65-P2
+     - bantam-pixel, and why
+   * - Process and supply
+     - 65 nm CMOS
+     - IHP SG13G2 with the 1.2 V sg13_lv devices, the product's process.
+       Every device is resized for it, and the input device runs in weak
+       inversion, where 4 uA gives about 100 uS.
+   * - Feedback capacitance
+     - Two switchable capacitors per variant (Cf0/Cf1 of 3.36/4.99 or
+       5.15/7.76 fF)
+     - One fixed cap_cmim of 4.1 fF. Switching the small capacitor in gave
+       no or only a minor improvement of the ToT dispersion in the original,
+       and a fixed capacitor keeps switches and their leakage off IN.
+   * - Feedback current
+     - Global setting through an 8-bit DAC
+     - A column bias current of 30 nA for the Krummenacher tail. The X-ray
+       sensor draws up to 10 nA of leakage, and the discharge is
+       (IK - Ileak)/2, so IK is sized for the leakage and not tuned.
+   * - Leakage compensation
+     - Present in some regions only
+     - Always present. The compensation's low pass uses eight long
+       replica-biased devices in series with a MIM capacitor, for 30 to 37 us,
+       so that a large hit moves it little.
+   * - Global threshold
+     - An 8-bit DAC on each precomparator input
+     - A voltage dVTH stacked on VREF by the column. VREF is made on chip by
+       a replica of the precomparator's input elements, so the threshold
+       follows no absolute level, which moved 4 to 7 ke- over corners.
+   * - Precomparator input bias
+     - AC-coupled inputs
+     - AC-coupled inputs with 30 fF capacitors, biased by high-resistance MOS
+       elements that a replica in the column biases, so their resistance
+       tracks over corners. The high pass stays between 20 and 60 us, which
+       keeps the shift after a 20 ke- hit small and the start-up short.
+   * - Threshold trim
+     - Two 4-bit DACs per pixel, used as one 5-bit DAC
+     - One 5-bit binary current DAC that steers each unit to OUTP or OUTN,
+       so its current is constant and its range bipolar. Code 16 is
+       untrimmed, a higher code raises the threshold, and the half range is
+       at least 4 sigma of the untrimmed spread at tt.
+   * - Precomparator and comparator pair types
+     - Not given in the slides
+     - A PMOS precomparator pair with NMOS diode loads, matched to the
+       comparator's input pair, so that both tails keep at least 100 mV at
+       1.14 V and -40 C.
+   * - Bias lines in the pixel
+     - Not given in the slides
+     - Every bias line that hangs from VDD is decoupled to the pixel's own
+       VDD, and the preamplifier load and the feedback tail lines pass an
+       11 MOhm PMOS, so that a 10 mV step between the pixel's and the
+       column's supply fires no HIT.
+   * - Variants
+     - Eight variants over the columns (capacitors, power down, leakage
+       compensation, two load widths for radiation tolerance)
+     - One version. The variants served the prototype's comparisons.
+   * - Trim search
+     - Tuned from outside the chip (the slides report a traditional and a
+       noise-based tuning)
+     - ``rtl/trim_search.sv`` searches the codes of a column by successive
+       approximation, with 16 injections per bit.
+   * - Pixel size
+     - 50 um x 50 um
+     - 53.9 um x 30.25 um, drawn with the kit's generators.

@@ -199,16 +199,19 @@ HIT at the bottom right and the trim lines at the top. The column lines
 (VTH and the ten bias lines) run the full height on Metal4.
 
 The wiring capacitance of the main nets, summed from the netlist that
-`signoff extract signoff/pixel_layout.toml pixel` writes for the layout of
-commit 0c889fe (the same geometry as a02fc7a), is:
+`signoff run signoff/pixel_layout.toml` extracted on commit 80e587e, is:
 
 | Net | Extracted wiring (fF) |
 |---|---|
-| IN | 5.6 |
+| IN | 5.64 (0.29 of it to INJ, 0.45 to OUT and the preamplifier's drain) |
 | OUT | 9.8 |
 | OUTP, OUTN | 12.0, 11.1 |
 | HIT | 1.0 |
-| INJ | 1.6 |
+| INJ | 1.77 |
+
+INJ reaches Cinj on Metal5 with a VSS guard along IN, and the 0.29 fF that
+remains between INJ and IN is counted into the benches' Cinj, so the test
+charge is exact on the drawn pixel.
 
 The pixel does not yet tile: the DAC's VDD rail and the trim pins reach its
 top edge in Metal2, where a neighbour's bottom VSS rails would land.
@@ -217,9 +220,10 @@ top edge in Metal2, where a neighbour's bottom VSS rails would land.
 ## Set-up and use
 
 The project needs the tools of this machine: the `signoff` command, ngspice 45
-and Magic with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy,
-and a Python with the klayout module in `$PYTHON_EXE`. Two commands do all
-the set-up and work:
+and Magic with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, Icarus Verilog,
+Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, Python
+3.11 with numpy, and a Python with the klayout module in `$PYTHON_EXE`. Two
+commands do all the set-up and work:
 
 | Command | What it does |
 |---|---|
@@ -227,7 +231,8 @@ the set-up and work:
 | `make test` | Runs the unit tests of the measurement code, draws the pixel, prints `signoff/pending` and runs `signoff run` on `signoff/pixel.toml` and `signoff/pixel_layout.toml`. |
 
 `.ci/run` installs scipy, pytest and matplotlib with pip (and klayout where
-`$PYTHON_EXE` has none) and then calls `make test`. These targets run outside
+`$PYTHON_EXE` has none), checks that the tools above are there, and then
+calls `make test`, which also compiles the model. These targets run outside
 CI:
 
 | Command | What it does |
@@ -237,6 +242,8 @@ CI:
 | `make crossings` | Runs the block and pixel benches at the crossing corners, and the trim bench at ss_cold. |
 | `make noise-terms` | Splits the ENC at ff_hot by block, on the schematic. |
 | `make layout-png` | Redraws `doc/pixel_layout.png`. |
+| `make model` | Compiles `model/pixel_fe.va` into `build/model/pixel_fe.osdi`. |
+| `make curves` | Runs the model, recovery, ENC against Cdet and trim benches and redraws the datasheet's curves in `doc/`. |
 
 You can run one bench at one corner while you design:
 
@@ -284,11 +291,14 @@ currents, which ramp with the supply in the start-up run.
 |---|---|
 | `circuits/` | One SPICE subcircuit a block, and `pixel.spice`, which wires them and holds Cinj. |
 | `layout/` | One Magic script a block, `pixel.tcl`, which assembles them, and the KLayout steps that add EXTBlock and draw the picture. |
-| `benches/` | ngspice decks, the column fixture and the pixel's place in it. |
-| `pixelbench/` | Python threshold, walk, leakage, supply-step and trim searches, run by `signoff` as command benches, and the ENC split by block. |
+| `benches/` | ngspice decks, the column and block fixtures and the pixel's place in them, and the Icarus testbench of the logic (`benches/logic/`). |
+| `model/` | The Verilog-A model of the front end. |
+| `rtl/` | The trim search logic. |
+| `flow/` | The OpenROAD flow script of the trim search logic, its configuration and constraints. |
+| `pixelbench/` | Python threshold, walk, leakage, supply-step, trim, recovery and model benches, run by `signoff` as command benches, the logic and flow benches, and the ENC split by block. |
 | `signoff/` | The configurations, the locked limits (exact copies), the crossing corners and the pending list. |
 | `tests/` | Unit tests of the measurement code and the fixture; `tests/cases/` holds the inputs written for them, and `tests/faults/` the planted faults. |
-| `doc/` | Design review, design notes, crossing corners and the layout picture. |
+| `doc/` | Datasheet with its curves and the script that draws them, design review, design notes, crossing corners and the layout picture. |
 
 ## Status
 
