@@ -7,7 +7,7 @@ devices. The sensor is bump-bonded to IN and delivers electrons. Each hit
 gives one HIT pulse, which rises when the signal crosses the pixel's
 threshold and stays high for a time over threshold (ToT) that grows with the
 charge. You count the HIT pulses, and can read their width for the energy.
-The pixel draws 4.9 uA (5.9 uW at 1.2 V), holds 150 e- rms of noise or less
+The pixel draws 4.9 uA at typical conditions (5.9 uW at 1.2 V), holds 150 e- rms of noise or less
 at 100 fF of detector capacitance, and measures 53.9 um x 30.25 um.
 
 The front end carries the FE65-P2 differential front end over to this
@@ -37,24 +37,24 @@ Block diagram
    :widths: 20 15 65
 
    * - Block
-     - Current (tt)
+     - Budget
      - Function
    * - Preamplifier (``csa``)
      - 4.0 uA
      - Straight cascode with a 4.1 fF cap_cmim feedback capacitor. The input
        device runs in weak inversion for the most gm per current.
    * - Feedback (``feedback``)
-     - 30 nA
+     - 0.2 uA
      - Krummenacher pair with a 30 nA tail. A hit is discharged at up to
        (IK - Ileak)/2, about 15 nA, and the compensation mirror sources the
        leakage through a 30 us low pass.
    * - Precomparator (``precomp``)
-     - 0.7 uA
+     - 1.0 uA with the DAC
      - AC-coupled PMOS pair with NMOS diode loads and a gain of 2.4 to 2.7.
        One input follows OUT, the other VFBK, and their high-resistance
        bias elements hold VREF and VTH with a 40 us high pass.
    * - Trim DAC (``trim_dac``)
-     - 0.1 uA
+     - in the precomparator's
      - 5-bit binary current DAC that steers each unit to OUTP or OUTN.
    * - Comparator (``comparator``)
      - 1.0 uA
@@ -67,7 +67,7 @@ Operation
 The column periphery (``pixel_bias``) turns ten bias currents into the bias
 lines of every pixel in the column. You set the global threshold with the
 voltage dVTH between VTH and VREF. At typical conditions, 1 ke- needs about
-@@DVTH_TT@@ mV, and the threshold rises by about 115 e- per mV. The trim code of each
+10 mV, and the threshold rises by about 115 e- per mV (model). The trim code of each
 pixel moves its own threshold: code 16 is the untrimmed setting, and a higher
 code raises the threshold by about 81 e- a step. The trim search logic finds
 the codes of a column (see "Trim search logic" below).
@@ -77,13 +77,13 @@ A falling step on INJ injects a test charge of Cinj times the step. Cinj is
 count too. INJ must rest high and return on a ramp of 10 us or more, so that
 the opposite charge stays under 0.3 nA.
 
-HIT rises about @@DELAY20@@ ns after 20 ke- and about @@DELAY15@@ ns after 1.5 ke- at a 1 ke-
+HIT rises about 13 ns after 20 ke- and about 35 ns after 1.5 ke- at a 1 ke-
 threshold, and stays high for roughly 100 ns at 2 ke- and 300 ns at 20 ke-
 (`ToT against charge`_). A large hit leaves the threshold slightly raised for
 tens of microseconds (`Recovery after a large hit`_). With sensor leakage
 the discharge current falls to (IK - Ileak)/2, so the ToT at 10 ke- grows
-by 34 to 46% at 10 nA (feedback block bench), while the threshold moves by @@LEAK_MAX@@ e- at most. After power-up the
-pixel settles within @@SETTLE_MAX@@ us.
+by 34 to 46% at 10 nA (feedback block bench), while the threshold moves by
+9.4 e- at most. After power-up the pixel settles within 100 us.
 
 Ports
 -----
@@ -166,14 +166,158 @@ Bias currents
 Results
 -------
 
-@@RESULTS@@
+The table holds the specification's rows, the project's supply-step row
+and the shift after a large hit, at the three corners: tt (1.2 V, 27 C),
+ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 85 C). "Drawn" means the extracted layout of the pixel with its
+wiring capacitance, and the column (``pixel_bias``) is its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 9 9 9 12 15
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - From
+     - Run
+   * - ENC, Cdet 100 fF (e- rms)
+     - at most 150
+     - 121.5
+     - 110.7
+     - 134.0
+     - drawn, .noise
+     - B
+   * - Threshold dispersion after trim (e- rms)
+     - at most 80
+     - 30.7
+     -
+     -
+     - drawn, 30 samples
+     - C
+   * - Threshold dispersion before trim (e- rms)
+     - printed
+     - 295.7
+     -
+     -
+     - drawn, 30 samples
+     - C
+   * - Time walk, 1.5 to 20 ke- at 1 ke- (ns)
+     - at most 25
+     - 21.8
+     - 23.0
+     - 23.9
+     - drawn
+     - A
+   * - Threshold shift, 10 nA at 85 C, 1.14 / 1.26 V (e-)
+     - at most 100
+     - 9.4 / 9.4
+     - 9.4 / 3.1
+     - 9.4 / 3.1
+     - drawn
+     - A
+   * - Preamplifier phase margin, Cdet 20 / 100 fF (deg)
+     - at least 55
+     - 97.6 / 88.6
+     - 87.1 / 72.6
+     - 100.9 / 90.2
+     - drawn
+     - A
+   * - Supply current (uA)
+     - at most 12
+     - 4.89
+     -
+     -
+     - drawn
+     - A
+   * - Hit counting errors in a burst
+     - 0
+     - 0
+     - 0
+     - 0
+     - drawn
+     - A
+   * - Settling after power-up (us)
+     - at most 200
+     - 81.6
+     - 77.4
+     - 98.1
+     - drawn
+     - A
+   * - HIT firings on a 10 mV step of the pixel's supply
+     - 0
+     - 0
+     - 0
+     - 0
+     - drawn
+     - A
+   * - Model ToT error at 10 ke- (%)
+     - at most 10
+     - 4.03
+     - 2.93
+     - 3.12
+     - model against drawn
+     - D
+   * - Stable threshold (e-), stretch
+     - 600
+     - 817
+     - 766
+     - 877
+     - model and drawn ENC
+     - D
+   * - Threshold shift 5 us after 20 ke- (e-)
+     - design budget 200
+     - 106
+     - 123
+     - 112
+     - drawn
+     - E
+   * - Trim logic failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - RTL in Icarus
+     - A
+   * - Trim logic setup / hold slack, slow and fast, 5% derate (ns)
+     - at least 0
+     - 17.57 / 0.092
+     -
+     -
+     - routed netlist
+     - A
+   * - Trim logic routing violations
+     - 0
+     - 0
+     -
+     -
+     - routed netlist
+     - A
+
+The runs, on commits whose circuits, layout and benches are the same:
+
+* A: ``signoff sim -j 8 signoff/pixel.toml walk leakage loop current
+  function startup supply logic flow`` at commit d8f30be.
+* B: ``signoff sim signoff/pixel.toml noise --at
+  cdet=0f,50f,100f,150f,200f`` at commit 654e888 (the ``make curves`` run).
+* C: ``signoff sim signoff/pixel.toml trim --corner tt --samples 30`` at
+  commit 654e888.
+* D: ``signoff sim signoff/pixel.toml model`` at commit 7edf3fb (the
+  ``make curves`` run).
+* E: ``signoff sim signoff/pixel.toml recovery`` at commit 654e888.
+
+The ENC misses the specification's stretch figure of 100 e- at every
+corner, and the stable threshold its stretch figure of 600 e-. Neither
+gates a release. The time walk at ss, 1.14 V and 85 C, a crossing outside
+the three corners, is 29.5 ns against 25 ns, and stays open.
 
 Curves
 ------
 
 The curves are drawn by ``doc/curves.py`` from the run folders that
 ``make curves`` leaves, and the layout by ``layout/plot.py`` through
-``make layout-png``. @@CURVES_RUN@@
+``make layout-png``. They come from runs B to E of the results.
 
 ToT against charge
 ~~~~~~~~~~~~~~~~~~
@@ -200,6 +344,9 @@ lowest mean threshold at which a pixel 3 x 80 e- below the mean still fires
 on noise with a probability under 1e-6 per 25 ns, that is the S-curve at zero
 charge. It is 240 e- plus 4.75 times the ENC: 817, 766 and 877 e- at tt,
 ss_cold and ff_hot, above the specification's stretch figure of 600 e-.
+Note that the model reaches 1 ke- at a lower dVTH than the drawn pixel (7.7
+against 9.9 mV at tt), so the dVTH that it gives for the stable threshold
+(6.2 mV at tt) sits about 2 mV low for the pixel.
 
 Threshold distribution before and after trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -413,7 +560,10 @@ and never from the pixel's own ToT.
 
 The model's ToT at 10 ke- is 3 to 4% short of the drawn pixel's at every
 corner. It does not model the leakage, the trim code, the high pass or the
-noise, and its 2 ke- ToT is 17 to 19% short.
+noise. It fires at a dVTH about 2 mV lower than the drawn pixel for the same
+threshold, and its 2 ke- ToT is 17 to 19% short at its own 1 ke- setting,
+because the drawn pixel's precomparator lags a small pulse by more than the
+one pole fitted to the precomparator block.
 
 Trim search logic
 -----------------
@@ -426,7 +576,12 @@ pixel, which is cleared before each injection and read through a two-stage
 synchroniser 500 ns after it. A search takes 806 us. The overview of the
 project (section "Trim search logic") has its ports and registers.
 
-@@LOGIC@@
+In Icarus the logic finds every code of 32 behavioural pixels with spread
+thresholds, a pixel that fires on noise, a HIT stuck high (code 31), a dead
+pixel (code 0) and two pixels that fire on exactly 8 and 9 of 16 injections,
+and leaves no output unknown after a reset in the middle of a search. The
+kit's stock OpenROAD flow routes it with no violation and positive slack at
+the slow and fast corners with a 5% derate (run A).
 
 Changes from the 65 nm original
 -------------------------------

@@ -444,3 +444,11 @@ Two definitions of the pixel
    depended on the include order. The benches now take ``pixel`` from the
    netlist when it defines one and refuse any second definition, and each
    prints ``pixel_extracted``.
+
+Recovery runs stalled on the rerouted pixel
+   After INJ was rerouted, two runs of ``recovery`` (tt at the 20 us delay
+   and ss_cold at 10 us) stopped with a timestep too small on VBP_CSA and
+   VFBK, about 30 ns after the test charge, with the step held under 2 ns
+   by breakpoints. The runs with two injections now use the tighter
+   absolute tolerances of the start-up run (``abstol=1e-13``,
+   ``chgtol=1e-16``), and all three corners ran through at commit 654e888.

@@ -5,8 +5,7 @@ The architecture was reviewed before any circuit was designed, and a second
 review of the plan followed. Each reviewer got the requirements and the plan
 alone, worked concrete cases through it by hand, and reported only faults that
 a failing case shows. The table keeps each finding, how the design answers it
-and the run or test that covers it. "Not yet" names the part of the project
-that will cover it, and that part stands in ``signoff/pending``.
+and the run or test that covers it.
 
 Findings of the first review
 ----------------------------
@@ -136,7 +135,8 @@ Findings of the second review
        with several HIT pulses in one window and between injections, a HIT
        stuck high (code 31), a dead pixel (code 0), HIT pulses of at least
        10 ns not aligned with the clock, and a reset in the middle of a
-       search. The fault ``majority_at_eight`` must fail it.
+       search. The fault ``majority_at_eight`` must fail it. ``flow`` times
+       the routed logic with the ``hit`` inputs bound as asynchronous.
    * - The direction of the trim code was not defined, so the DAC and the
        search logic could assume opposite signs and both benches pass.
      - Trim search diverges on silicon

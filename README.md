@@ -31,36 +31,48 @@ trim code moves each pixel's own threshold.
 
 Every row of the specification runs on the drawn pixel: `pixel` is drawn in
 Magic, matched by LVS and extracted with its wiring capacitance, and
-`pixel_bias` (the column) stays a schematic. The figures below come from one
-`make test` (through `.ci/run`) on a clean clone of commit a02fc7a, which took
-9 min 10 s on 8 cores. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V,
--40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). The trim
-figures come from 30 fixed-seed mismatch samples at tt.
+`pixel_bias` (the column) stays a schematic. The figures below come from
+`signoff sim` runs of the benches that `make test` runs, on commits 7edf3fb
+to d8f30be, whose circuits, layout and benches are the same: the model run
+of `make curves` (7edf3fb), the ENC and trim runs of `make curves` (654e888),
+and `signoff sim -j 8 signoff/pixel.toml walk leakage loop current function
+startup supply logic flow` (d8f30be, 8 min 47 s on 8 cores). The corners are
+tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff,
+1.26 V, 85 C, passives bcs). The trim figures come from 30 fixed-seed
+mismatch samples at tt. The datasheet (`doc/datasheet.rst`) has the curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| ENC, Cdet 100 fF (e- rms) | at most 150 | 109.7 | 100.3 | 119.7 | extracted | met |
-| Threshold dispersion after trim (e- rms) | at most 80 | 27.2 | | | extracted | met |
-| Time walk, 1.5 to 20 ke- at 1 ke- (ns) | at most 25 | 21.3 | 22.4 | 23.2 | extracted | met |
-| Threshold shift, 10 nA at 85 C, 1.14 / 1.26 V (e-) | at most 100 | 15.6 / 3.1 | 9.4 / 9.4 | 9.4 / 3.1 | extracted | met |
-| Phase margin, Cdet 20 / 100 fF (deg) | at least 55 | 97.6 / 88.6 | 87.1 / 72.7 | 101.0 / 90.2 | extracted | met |
+| ENC, Cdet 100 fF (e- rms) | at most 150 | 121.5 | 110.7 | 134.0 | extracted | met |
+| Threshold dispersion after trim (e- rms) | at most 80 | 30.7 | | | extracted | met |
+| Time walk, 1.5 to 20 ke- at 1 ke- (ns) | at most 25 | 21.8 | 23.0 | 23.9 | extracted | met |
+| Threshold shift, 10 nA at 85 C, 1.14 / 1.26 V (e-) | at most 100 | 9.4 / 9.4 | 9.4 / 3.1 | 9.4 / 3.1 | extracted | met |
+| Phase margin, Cdet 20 / 100 fF (deg) | at least 55 | 97.6 / 88.6 | 87.1 / 72.6 | 100.9 / 90.2 | extracted | met |
 | Supply current (uA) | at most 12 | 4.89 | | | extracted | met |
 | Hit counting errors | 0 | 0 | 0 | 0 | extracted | met |
 | Settling after the supply ramp (us) | at most 200 | 81.6 | 77.4 | 98.1 | extracted | met |
-| HIT firings on a 10 mV step of the pixel's supply | 0 | 0 | 0 | 0 | extracted | met |
-| Model ToT error at 10 ke- (%) | at most 10 | | | | | open, no model yet |
-| Trim logic bench, reset, slack and routing | 0 failures, no negative slack | | | | | open, no logic yet |
-| Threshold dispersion before trim (e- rms) | printed | 261.4 | | | extracted | |
-| Trim DAC half range (e-) | printed | 1105 | | | extracted | 4.2 sigma of the untrimmed spread |
-| ENC stretch (e- rms) | 100 | 109.7 | 100.3 | 119.7 | extracted | missed, gates nothing |
-| Stable threshold (e-) | 600 | | | | | not measured, no model yet |
+| Model ToT error at 10 ke- (%) | at most 10 | 4.03 | 2.93 | 3.12 | model against extracted | met |
+| Trim logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | met |
+| Trim logic setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 17.57 / 0.092 | | | routed | met |
+| Trim logic routing violations | 0 | 0 | | | routed | met |
+| HIT firings on a 10 mV step of the pixel's supply | 0 | 0 | 0 | 0 | extracted | met (project row) |
+| Test charge against the nominal (%) | at most 2 | 0.01 | 0.03 | 0.01 | extracted wiring | met (project row) |
+| Threshold dispersion before trim (e- rms) | printed | 295.7 | | | extracted | |
+| Trim DAC half range (e-) | printed | 1255 | | | extracted | 4.2 sigma of the untrimmed spread |
+| ENC stretch (e- rms) | 100 | 121.5 | 110.7 | 134.0 | extracted | missed, gates nothing |
+| Stable threshold (e-) | 600 | 817 | 766 | 877 | model and extracted ENC | missed, gates nothing |
 
-`signoff run` labels these rows "on the schematic", because `pixel_bias`
+`signoff` labels the pixel rows "on the schematic", because `pixel_bias`
 (the column) is simulated from its schematic. Every pixel bench ran on the
 extracted pixel: each command bench prints `pixel_extracted = 1`, and each
-deck's netlist holds the pixel "extracted by Magic". The same run gave
-SIGNOFF PASS for `signoff/pixel_layout.toml`, with zero DRC errors, an LVS
-match and ENC at 100 fF of 100.3 to 119.7 e- on the drawn pixel alone.
+deck's netlist holds the pixel "extracted by Magic". `signoff run
+signoff/pixel_layout.toml` gave SIGNOFF PASS on commit c1ce1ea, with zero DRC
+errors, an LVS match and the ENC row on the drawn pixel alone.
+
+The test charge counts the 0.29 fF that the drawn INJ wiring adds between
+INJ and IN. Before that wiring was cut and counted, the test charge was 12%
+above the nominal, and the ENC figures of earlier runs (109.7, 100.3 and
+119.7 e-) read low by that much (`doc/design_notes.rst`).
 
 The leakage shift is found to 10 e- at each of its two thresholds, at 85 C
 and at 1.14 and 1.26 V for each process. The supply-step row is the
@@ -70,9 +82,10 @@ fires at tt and ff_hot, because the feedback tail follows a lasting offset
 between the two supplies (`doc/design_notes.rst`).
 
 The crossing corners (ss and ff at 1.14 V and 85 C, and the passives against
-the opposite transistors) are recorded in `doc/crossings.rst`. All rows hold
-there except the time walk at ss, 1.14 V and 85 C, 28.9 ns on the drawn
-pixel, which is listed in `signoff/pending`.
+the opposite transistors) are recorded in `doc/crossings.rst`. All rows held
+there, on the pixel before the INJ rerouting, except the time walk at ss,
+1.14 V and 85 C, now 29.5 ns on the drawn pixel, which is listed in
+`signoff/pending`.
 
 The block benches are not rows of the sign-off. `make blocks` runs them on
 the blocks' schematics at the three corners (50 s on 8 cores, commit
@@ -168,20 +181,45 @@ injections and runs a second search. `failures` counts the wrong codes and
 failed checks, and `unknown_outputs` the output bits that are X or Z during
 and after each reset.
 
-`signoff sim signoff/pixel.toml logic` on commit 4dbcd0c gave these
-figures in 14 s.
+`signoff sim signoff/pixel.toml logic` gave 0 failures (64 codes and 19
+checks) and 0 unknown output bits after reset (commit d8f30be). The planted
+fault `majority_at_eight` keeps the trial bit at exactly 8 hits. On a copy
+with that patch (commit 4508bc8) the bench reported 2 failures, because the
+8-of-16 pixel ended at code 20 instead of 19 in both searches.
 
-| Figure | Limit | Result |
-|---|---|---|
-| Failures (64 codes and 19 checks) | 0 | 0 |
-| Unknown output bits after reset | 0 | 0 |
+`flow/run_flow.sh` takes the logic through the kit's stock OpenROAD flow for
+ihp-sg13g2 (`$FLOW_HOME`), stage by stage, in `$SIGNOFF_DIR` or a folder you
+give it, with the slow and fast Liberty corners, a 5% derate on both and a
+0.1 ns hold margin (`flow/config.mk`, `flow/trim_search.sdc`). The `hit`
+inputs reach only the asynchronous set of the flags, so the constraints bound
+them with a 25 ns maximum delay and take them out of the hold checks, rather
+than leaving them untimed. The script then reads each corner's worst setup
+and hold slack and the routing violations from the flow's reports. The `flow`
+bench runs it on two threads, because detailed routing can take another
+path with another thread count. On commit d8f30be it took 425 s:
 
-The planted fault `majority_at_eight` keeps the trial bit at exactly 8
-hits. Under `signoff run signoff/pixel.toml --only faults` on the same
-files, the bench gave 2 failures, because the 8-of-16 pixel ended at code 20
-instead of 19 in both searches. That run was stopped before it finished the
-other fault and the clean run of every row, so the faults check itself has
-no verdict yet. The OpenROAD flow of the logic is not covered here.
+| Figure | Limit | Result | Worst corner |
+|---|---|---|---|
+| Setup slack (ns) | at least 0 | 17.57 | slow |
+| Hold slack (ns) | at least 0 | 0.092 | fast |
+| Routing violations | 0 | 0 | |
+
+## Model
+
+`model/pixel_fe.va` is a continuous-time Verilog-A model of the pixel with
+no events, compiled by `make model` with OpenVAF and loaded by ngspice from
+`build/model/pixel_fe.osdi` (`[spice] osdi` in `signoff/pixel.toml`). The
+test charge moves onto Cf with a first-order rise, the feedback discharges
+Cf with a tanh of OUT, the precomparator is linear with one pole, and the
+comparator is a tanh stage with a lag that is longer when it falls. The
+`model` bench (`python3 -m pixelbench.model`) takes every parameter from
+simulations of the blocks at the corner, with the drawn pixel's wiring read
+from its extraction, and prints the model's and the drawn pixel's ToT from 2
+to 20 ke-, `tot_error_pct` at 10 ke-, the ENC and `stable_threshold_e`. The
+datasheet lists the parameters and how each is found. The planted fault
+`wide_feedback_tail` widens the feedback tail of the schematic, which moves
+the model's discharge but not the drawn pixel, and the row then gives
+33.5% at tt.
 
 ## Layout
 
@@ -302,8 +340,9 @@ currents, which ramp with the supply in the start-up run.
 
 ## Status
 
-The pixel is drawn, and every locked row that has its part runs on its
-extraction. `signoff/pending` lists what is not built yet: the Verilog-A
-model, the trim search logic with its flow, their two planted faults and the
-datasheet, and the rows that depend on them. It also lists the time walk at
-the ss, 1.14 V, 85 C crossing.
+Every part of the specification is built. Every locked row is met at every
+corner, except the two stretch rows (ENC 100 e-, stable threshold 600 e-),
+which are printed and gate nothing. `signoff/pending` lists one case outside
+the locked corners: the time walk at ss, 1.14 V and 85 C is 29.5 ns on the
+drawn pixel, and the comparator's second stage is still to be redesigned for
+it.
