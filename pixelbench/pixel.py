@@ -51,13 +51,7 @@ class Pixel(PixelSearch):
             "VINJ inj_src 0 PWL(0 {vinj_rest} {tinj} {vinj_rest} {tinj+1n} {vinj_rest - qinj*qe/cinj})",
             "RINJ inj_src inj 50",
         ]
-        control = ["save v(hit) v(inj)"]
-        if stop == "rise":
-            control.append(f"stop when v(hit) > {0.5 * self.vdd:.6g}")
-        elif stop == "fall":
-            control.append(f"stop when v(hit) < {0.5 * self.vdd:.6g}")
-        elif stop is not None:
-            raise ValueError(f"stop must be 'rise', 'fall' or None, not {stop!r}")
+        control = ["save v(hit) v(inj)"] + stop_condition(stop, 0.5 * self.vdd)
         control.append(f"tran {step:.6g} {INJECTION_TIME + window:.6g}")
 
         title = f"{self.name} {charge:.0f} e- {describe(params)}"
@@ -98,6 +92,18 @@ class Pixel(PixelSearch):
             if response.fall is not None:
                 return response.time_over_threshold
         raise BenchError(f"HIT still high {window * 1e6:.0f} us after {charge:.0f} e-")
+
+
+def stop_condition(stop, level, after=None):
+    """Control lines that end a run once HIT rises ('rise') or falls ('fall') through level after a time."""
+    if stop is None:
+        return []
+    if stop not in ("rise", "fall"):
+        raise ValueError(f"stop must be 'rise', 'fall' or None, not {stop!r}")
+    line = f"stop when v(hit) {'>' if stop == 'rise' else '<'} {level:.6g}"
+    if after is not None:
+        line += f" when time > {after:.9g}"
+    return [line]
 
 
 def classify(charge, response, window):

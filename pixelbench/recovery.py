@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from .pixel import DECISION_STEP, INJECTION_TIME, LONGEST_WINDOW, Pixel
+from .pixel import DECISION_STEP, INJECTION_TIME, LONGEST_WINDOW, Pixel, stop_condition
 from .search import describe, patiently
 from .spice import BenchError, Setup, report, run_bench
 from .waveform import hit_response
@@ -100,14 +100,7 @@ class RecoveryPixel(Pixel):
         # of the drawn pixel with "timestep too small" at the default ones.
         body = injection_source() + tick_source(ticks(injection_time, window, step))
         body.append(".options abstol=1e-13 chgtol=1e-16")
-        control = ["save v(hit) v(inj)"]
-        level = 0.5 * self.vdd
-        if stop == "rise":
-            control.append(f"stop when v(hit) > {level:.6g} when time > {injection_time:.9g}")
-        elif stop == "fall":
-            control.append(f"stop when v(hit) < {level:.6g} when time > {injection_time:.9g}")
-        elif stop is not None:
-            raise ValueError(f"stop must be 'rise', 'fall' or None, not {stop!r}")
+        control = ["save v(hit) v(inj)"] + stop_condition(stop, 0.5 * self.vdd, injection_time)
         control.append(f"tran {GAP_STEP:.6g} {injection_time + window:.9g}")
 
         title = f"{self.name} {charge:.0f} e- {describe(params)}"

@@ -38,3 +38,14 @@ def test_late_rise_is_flagged():
 def test_late_fall_after_holes_is_flagged():
     assert classify(-200.0, response(high_before=True, fall=STEP + 250e-9), WINDOW) == (False, True)
     assert classify(-200.0, response(high_before=True, fall=STEP + 230e-9), WINDOW) == (False, False)
+
+
+def test_stop_conditions():
+    from pixelbench.pixel import stop_condition
+
+    assert stop_condition(None, 0.6) == []
+    assert stop_condition("rise", 0.6) == ["stop when v(hit) > 0.6"]
+    assert stop_condition("fall", 0.63) == ["stop when v(hit) < 0.63"]
+    assert stop_condition("rise", 0.6, 2e-5) == ["stop when v(hit) > 0.6 when time > 2e-05"]
+    with pytest.raises(ValueError):
+        stop_condition("up", 0.6)
