@@ -31,6 +31,8 @@ CF_LEVEL = 0.1
 RAMP_DVTH = (0.01, 0.03)
 RAMP_RATES = (100e3, 50e3)
 SCAN_OUT = (0.008, 0.012, 0.016, 0.022, 0.03, 0.04)
+SCAN_LOWEST = 0.002
+SCAN_HIGHEST = 0.2
 
 # comparator steps, from 50 mV on the other side of the trip
 STEP_START = 0.05
@@ -463,14 +465,31 @@ def bench(figures):
     # S-curves from the model's threshold and the pixel's ENC
     enc = pixel_enc(setup, injection_factor)
     figures.add("enc_e", enc, 1)
-    settings = [(level - parameters["v_threshold"]) / parameters["threshold_per_dvth"] for level in SCAN_OUT]
-    scan = [(setting, model.threshold(0.0, 6000.0, dvth=setting)) for setting in settings]
     stable = fitting.stable_threshold(enc, TRIMMED_SPREAD, 3.0, NOISE_PROBABILITY)
+    scan = threshold_scan(model, parameters, stable)
     figures.add("stable_threshold_e", stable, 1)
     figures.add("stable_dvth_mv", fitting.setting_for(scan, stable) * 1e3, 3)
     write_curves(setup.folder, totals, scan, stable, enc)
     figures.add("model_runs", model.runs, 0)
     figures.add("pixel_runs", pixel.runs, 0)
+
+
+def threshold_scan(model, parameters, stable):
+    """The model's thresholds at the OUT levels of SCAN_OUT, extended until they bracket the stable threshold."""
+
+    def point(level):
+        setting = (level - parameters["v_threshold"]) / parameters["threshold_per_dvth"]
+        return setting, model.threshold(0.0, 6000.0, dvth=setting)
+
+    levels = list(SCAN_OUT)
+    scan = [point(level) for level in levels]
+    while min(threshold for _, threshold in scan) > stable and levels[0] > SCAN_LOWEST:
+        levels.insert(0, levels[0] / 2)
+        scan.insert(0, point(levels[0]))
+    while max(threshold for _, threshold in scan) < stable and levels[-1] < SCAN_HIGHEST:
+        levels.append(levels[-1] * 1.5)
+        scan.append(point(levels[-1]))
+    return scan
 
 
 def write_curves(folder, totals, scan, stable, enc):

@@ -220,3 +220,41 @@ def test_loads_split_the_input_wiring(cases):
     assert loads.output == pytest.approx(4.3e-15)
     assert loads.fixture["c_outp"] == pytest.approx(12e-15)
     assert not Loads.from_netlist("* nothing drawn\n").drawn
+
+
+# the model's threshold scan
+
+class LinearModel:
+    """Stands for the model: the threshold in electrons is a line in dVTH."""
+
+    def __init__(self, offset, slope):
+        self.offset, self.slope = offset, slope
+
+    def threshold(self, low, high, dvth):
+        return self.offset + self.slope * dvth
+
+
+def test_threshold_scan_brackets_a_low_stable_threshold():
+    from pixelbench.model import threshold_scan
+
+    parameters = {"v_threshold": 0.0, "threshold_per_dvth": 1.0}
+    scan = threshold_scan(LinearModel(300.0, 60000.0), parameters, 600.0)
+    assert min(threshold for _, threshold in scan) < 600.0 < max(threshold for _, threshold in scan)
+    assert fitting.setting_for(scan, 600.0) == pytest.approx(0.005)
+
+
+def test_threshold_scan_brackets_a_high_stable_threshold():
+    from pixelbench.model import threshold_scan
+
+    parameters = {"v_threshold": 0.0, "threshold_per_dvth": 1.0}
+    scan = threshold_scan(LinearModel(0.0, 10000.0), parameters, 900.0)
+    assert fitting.setting_for(scan, 900.0) == pytest.approx(0.09)
+
+
+def test_threshold_scan_gives_up_beyond_its_range():
+    from pixelbench.model import threshold_scan
+
+    parameters = {"v_threshold": 0.0, "threshold_per_dvth": 1.0}
+    scan = threshold_scan(LinearModel(2000.0, 1000.0), parameters, 800.0)
+    with pytest.raises(BenchError):
+        fitting.setting_for(scan, 800.0)
