@@ -452,3 +452,12 @@ Recovery runs stalled on the rerouted pixel
    by breakpoints. The runs with two injections now use the tighter
    absolute tolerances of the start-up run (``abstol=1e-13``,
    ``chgtol=1e-16``), and all three corners ran through at commit 654e888.
+
+Planted fault crashed the model bench
+   Under ``wide_feedback_tail`` the model's thresholds at every OUT level of
+   its fixed scan lay above the stable threshold at ss_cold (841 to
+   4069 e- against 766 e-), so the stable dVTH could not be interpolated
+   and the bench exited with an error instead of failing ``model_tot``
+   (the faults check of the CI run on commit 977b88d). The scan now adds
+   lower and higher OUT levels until it brackets the stable threshold, and
+   under the fault the row gave 17.1% at ss_cold without a crash.

@@ -36,7 +36,10 @@ Magic, matched by LVS and extracted with its wiring capacitance, and
 to d8f30be, whose circuits, layout and benches are the same: the model run
 of `make curves` (7edf3fb), the ENC and trim runs of `make curves` (654e888),
 and `signoff sim -j 8 signoff/pixel.toml walk leakage loop current function
-startup supply logic flow` (d8f30be, 8 min 47 s on 8 cores). The corners are
+startup supply logic flow` (d8f30be, 8 min 47 s on 8 cores). `.ci/run` on a
+clean clone of commit aa39015 with an empty HOME then gave the same figures,
+SIGNOFF PASS for both configurations and all four planted faults caught, in
+22 min 52 s on 8 cores. The corners are
 tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff,
 1.26 V, 85 C, passives bcs). The trim figures come from 30 fixed-seed
 mismatch samples at tt. The datasheet (`doc/datasheet.rst`) has the curves.
