@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import fitting
-from .pixel import Pixel
+from .pixel import INJECTION_STEP, Pixel
 from .search import PixelSearch
 from .spice import BLOCK_FIXTURE, PIXEL_FIXTURE, BenchError, Setup, Simulator, report, run_bench, run_deck
 from .waveform import crossings
@@ -91,7 +91,6 @@ PREAMPLIFIER = [
     "CWJ inj in {c_injection}",
     "CWI in 0 {c_input}",
     "CWO out 0 {c_output}",
-    "RINJ inj_src inj 50",
 ]
 
 
@@ -112,7 +111,7 @@ class Blocks:
 
     def preamplifier_ac(self):
         """Cf, rise and conductance from the transimpedance with Cdet on IN."""
-        body = PREAMPLIFIER + ["VINJ inj_src 0 {vinj_rest}", "IAC in 0 dc 0 ac 1"]
+        body = PREAMPLIFIER + ["VINJ inj_src 0 {vinj_rest}", "RINJ inj_src inj 50", "IAC in 0 dc 0 ac 1"]
         control = ["ac dec 20 100k 100meg", "let zr = real(v(out))", "let zi = imag(v(out))"]
         waves, _ = self.simulator.run("preamplifier transimpedance", self.load_params, body, control, ["zr", "zi"], "frequency")
         return fitting.fit_rise(waves["frequency"], waves["zr"] + 1j * waves["zi"])
@@ -120,7 +119,7 @@ class Blocks:
     def preamplifier_pulse(self, charge):
         """OUT above its rest after the test charge, and the rest."""
         params = dict(self.load_params, qinj=charge, tinj=10e-9)
-        body = PREAMPLIFIER + ["VINJ inj_src 0 PWL(0 {vinj_rest} {tinj} {vinj_rest} {tinj+1n} {vinj_rest - qinj*qe/cinj})"]
+        body = PREAMPLIFIER + list(INJECTION_STEP)
         control = ["tran 0.2n 2u 0 0.5n"]
         waves, _ = self.simulator.run(f"preamplifier {charge:.0f} e-", params, body, control, ["v(out)"])
         time = waves["time"]
@@ -134,9 +133,7 @@ class Blocks:
             "XCI inj in cap_cmim w={cinj_w*1e-6} l={cinj_l*1e-6}",
             "CWJ inj in {c_injection}",
             "VIN in 0 0",
-            "RINJ inj_src inj 50",
-            "VINJ inj_src 0 PWL(0 {vinj_rest} {tinj} {vinj_rest} {tinj+1n} {vinj_rest - qinj*qe/cinj})",
-        ]
+        ] + list(INJECTION_STEP)
         control = ["tran 0.05n 40n 0 0.05n"]
         waves, _ = self.simulator.run(f"test charge {charge:.0f} e-", params, body, control, ["i(vin)"])
         return abs(np.trapezoid(waves["i(vin)"], waves["time"])) / ELECTRON
@@ -313,10 +310,11 @@ class Model(PixelSearch):
             raise BenchError(f"the model's HIT is still high {PULSE_WINDOW * 1e6:.0f} us after {charge:.0f} e-")
         return float(falls[0] - rises[0])
 
-    def comparator_delay(self, gain, edge, overdrive):
+    def comparator_delay(self, edge, overdrive):
         """The model comparator's delay on the block bench's step, driven through dvth."""
         start = -STEP_START if edge == "rise" else STEP_START
         final = overdrive if edge == "rise" else -overdrive
+        gain = self.parameters["gain"]
         threshold = self.parameters["v_threshold"]
         per_dvth = self.parameters["threshold_per_dvth"]
 
@@ -402,11 +400,11 @@ def measure_parameters(setup, loads, figures):
         "tau_on": tau_on,
         "tau_off": tau_off,
     }
-    return parameters, delays, injection_factor
+    return parameters, delays
 
 
-def pixel_enc(setup, injection_factor):
-    """ENC of the pixel from .noise, in electrons that reach IN."""
+def pixel_enc(setup):
+    """ENC of the pixel from .noise."""
     simulator = Simulator(setup, "noise", fixture=PIXEL_FIXTURE)
     body = [
         "VINJ inj_src 0 dc {vinj_rest} ac 1 PWL(0 {vinj_rest} 20n {vinj_rest} 21n {vinj_rest - qinj*qe/cinj})",
@@ -425,7 +423,7 @@ def pixel_enc(setup, injection_factor):
     peak = float(np.max(waves["difference"][waves["time"] > 20e-9])) - before
     if not peak > 0:
         raise BenchError("the 1 ke- response of OUTP - OUTN does not rise")
-    return float(waves["total_noise"][0]) / peak * 1000.0 * injection_factor
+    return float(waves["total_noise"][0]) / peak * 1000.0
 
 
 def bench(figures):
@@ -435,12 +433,12 @@ def bench(figures):
     figures.add("wiring_from_layout", loads.drawn, 0)
 
     # model parameters from the blocks
-    parameters, delays, injection_factor = measure_parameters(setup, loads, figures)
+    parameters, delays = measure_parameters(setup, loads, figures)
     model = Model(setup.folder / "model", parameters, setup.vdd)
 
     # the model comparator against its block
     for (edge, overdrive), delay in delays.items():
-        simulated = model.comparator_delay(parameters["gain"], edge, overdrive)
+        simulated = model.comparator_delay(edge, overdrive)
         figures.add(f"model_{edge}_{overdrive * 1e3:.0f}mv_ns", simulated * 1e9, 3)
 
     # global threshold for 1 ke- on the model
@@ -448,12 +446,12 @@ def bench(figures):
     figures.add("dvth_mv", dvth * 1e3, 4)
     figures.add("model_threshold_e", threshold, 1)
 
-    # ToT of the model and of the pixel, at the charges that reach IN
+    # ToT of the model and of the pixel
     pixel = Pixel(setup, "pixel", dvth=dvth)
     totals = []
     for charge in CHARGES:
         model_tot = model.time_over_threshold(charge, dvth)
-        pixel_tot = pixel.time_over_threshold(charge / injection_factor)
+        pixel_tot = pixel.time_over_threshold(charge)
         figures.add(f"model_tot_{charge / 1000:.0f}ke_ns", model_tot * 1e9, 2)
         figures.add(f"pixel_tot_{charge / 1000:.0f}ke_ns", pixel_tot * 1e9, 2)
         totals.append((charge, model_tot, pixel_tot))
@@ -463,7 +461,7 @@ def bench(figures):
     figures.add("pixel_extracted", pixel.simulator.extracted, 0)
 
     # S-curves from the model's threshold and the pixel's ENC
-    enc = pixel_enc(setup, injection_factor)
+    enc = pixel_enc(setup)
     figures.add("enc_e", enc, 1)
     stable = fitting.stable_threshold(enc, TRIMMED_SPREAD, 3.0, NOISE_PROBABILITY)
     scan = threshold_scan(model, parameters, stable)

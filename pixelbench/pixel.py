@@ -15,6 +15,12 @@ PULSE_WINDOWS = (2e-6, 8e-6, 32e-6)
 # comparator is slowest.
 LATE_FRACTION = 0.6
 
+# the test charge: INJ falls by qinj electrons in 1 ns at tinj
+INJECTION_STEP = (
+    "VINJ inj_src 0 PWL(0 {vinj_rest} {tinj} {vinj_rest} {tinj+1n} {vinj_rest - qinj*qe/cinj})",
+    "RINJ inj_src inj 50",
+)
+
 # largest time steps, coarse for firing decisions and fine for edge timing
 DECISION_STEP = 2e-9
 TIMING_STEP = 0.5e-9
@@ -47,10 +53,7 @@ class Pixel(PixelSearch):
         window = self.window if window is None else window
         params = dict(self.params, **overrides)
         params.update(qinj=charge, tinj=INJECTION_TIME)
-        body = [
-            "VINJ inj_src 0 PWL(0 {vinj_rest} {tinj} {vinj_rest} {tinj+1n} {vinj_rest - qinj*qe/cinj})",
-            "RINJ inj_src inj 50",
-        ]
+        body = list(INJECTION_STEP)
         control = ["save v(hit) v(inj)"] + stop_condition(stop, 0.5 * self.vdd)
         control.append(f"tran {step:.6g} {INJECTION_TIME + window:.6g}")
 

@@ -308,3 +308,15 @@ def test_other_failures_are_not_retried(tmp_path, cases, monkeypatch):
     with pytest.raises(BenchError):
         simulator.run("test", {}, [], [], [])
     assert calls == ["run001"]
+
+
+def test_wrdata_other_scales(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency hr hi\n 1e5 2.0 -0.1\n 1e6 1.9 -0.5\n")
+    waves = read_wrdata(path, ["hr", "hi"], "frequency")
+    assert waves["frequency"][1] == pytest.approx(1e6)
+    assert waves["hi"][1] == pytest.approx(-0.5)
+    with pytest.raises(BenchError):
+        read_wrdata(path, ["hr", "hi"])
+    with pytest.raises(BenchError):
+        read_wrdata(path, ["hr", "hi"], "v-sweep")
