@@ -7,7 +7,8 @@ devices. The sensor is bump-bonded to IN and delivers electrons. Each hit
 gives one HIT pulse, which rises when the signal crosses the pixel's
 threshold and stays high for a time over threshold (ToT) that grows with the
 charge. You count the HIT pulses, and can read their width for the energy.
-The pixel draws 4.9 uA at typical conditions (5.9 uW at 1.2 V), holds 150 e- rms of noise or less
+The pixel draws 4.9 uA at typical conditions (5.9 uW at 1.2 V, run A of the
+results below), holds 150 e- rms of noise or less
 at 100 fF of detector capacitance, and measures 53.9 um x 30.25 um.
 
 The front end carries the FE65-P2 differential front end over to this
@@ -61,15 +62,20 @@ Block diagram
      - Differential pair with a mirror load, a common-source stage and a
        minimum inverter that drives HIT.
 
+The low-pass and high-pass time constants and the precomparator's gain come
+from ``make blocks`` on the schematic blocks at the three corners (commit
+67a38e1).
+
 Operation
 ---------
 
 The column periphery (``pixel_bias``) turns ten bias currents into the bias
 lines of every pixel in the column. You set the global threshold with the
 voltage dVTH between VTH and VREF. At typical conditions, 1 ke- needs about
-10 mV, and the threshold rises by about 115 e- per mV (model). The trim code of each
+10 mV (walk bench, run A of the results), and the threshold rises by about
+115 e- per mV (model, run D). The trim code of each
 pixel moves its own threshold: code 16 is the untrimmed setting, and a higher
-code raises the threshold by about 81 e- a step. The trim search logic finds
+code raises the threshold by about 81 e- a step (run C). The trim search logic finds
 the codes of a column (see "Trim search logic" below).
 
 A falling step on INJ injects a test charge of Cinj times the step. Cinj is
@@ -78,12 +84,13 @@ count too. INJ must rest high and return on a ramp of 10 us or more, so that
 the opposite charge stays under 0.3 nA.
 
 HIT rises about 13 ns after 20 ke- and about 35 ns after 1.5 ke- at a 1 ke-
-threshold, and stays high for roughly 100 ns at 2 ke- and 300 ns at 20 ke-
-(`ToT against charge`_). A large hit leaves the threshold slightly raised for
+threshold (run A), and stays high for roughly 100 ns at 2 ke- and 300 ns at
+20 ke- (run D, `ToT against charge`_). A large hit leaves the threshold slightly raised for
 tens of microseconds (`Recovery after a large hit`_). With sensor leakage
 the discharge current falls to (IK - Ileak)/2, so the ToT at 10 ke- grows
-by 34 to 46% at 10 nA (feedback block bench), while the threshold moves by
-9.4 e- at most. After power-up the pixel settles within 100 us.
+by 34 to 46% at 10 nA (``make blocks`` on the schematic blocks, commit
+67a38e1), while the threshold moves by 9.4 e- at most. After power-up the
+pixel settles within 100 us (run A).
 
 Ports
 -----
@@ -255,8 +262,8 @@ wiring capacitance, and the column (``pixel_bias``) is its schematic.
    * - Model ToT error at 10 ke- (%)
      - at most 10
      - 4.03
-     - 2.93
-     - 3.12
+     - 2.91
+     - 3.13
      - model against drawn
      - D
    * - Stable threshold (e-), stretch
@@ -295,7 +302,7 @@ wiring capacitance, and the column (``pixel_bias``) is its schematic.
      - routed netlist
      - A
 
-The runs, on commits whose circuits, layout and benches are the same:
+The runs, on commits whose circuits and layout are the same:
 
 * A: ``signoff sim -j 8 signoff/pixel.toml walk leakage loop current
   function startup supply logic flow`` at commit d8f30be.
@@ -303,8 +310,8 @@ The runs, on commits whose circuits, layout and benches are the same:
   cdet=0f,50f,100f,150f,200f`` at commit 654e888 (the ``make curves`` run).
 * C: ``signoff sim signoff/pixel.toml trim --corner tt --samples 30`` at
   commit 654e888.
-* D: ``signoff sim signoff/pixel.toml model`` at commit 7edf3fb (the
-  ``make curves`` run).
+* D: ``signoff sim signoff/pixel.toml model`` at each corner, at commit
+  8516b29.
 * E: ``signoff sim signoff/pixel.toml recovery`` at commit 654e888.
 
 The ENC misses the specification's stretch figure of 100 e- at every

@@ -32,14 +32,15 @@ trim code moves each pixel's own threshold.
 Every row of the specification runs on the drawn pixel: `pixel` is drawn in
 Magic, matched by LVS and extracted with its wiring capacitance, and
 `pixel_bias` (the column) stays a schematic. The figures below come from
-`signoff sim` runs of the benches that `make test` runs, on commits 7edf3fb
-to d8f30be, whose circuits, layout and benches are the same: the model run
-of `make curves` (7edf3fb), the ENC and trim runs of `make curves` (654e888),
-and `signoff sim -j 8 signoff/pixel.toml walk leakage loop current function
-startup supply logic flow` (d8f30be, 8 min 47 s on 8 cores). `.ci/run` on a
-clean clone of commit aa39015 with an empty HOME then gave the same figures,
-SIGNOFF PASS for both configurations and all four planted faults caught, in
-22 min 52 s on 8 cores. The corners are
+`signoff sim` runs of the benches that `make test` runs, on commits 654e888
+to 8516b29, whose circuits and layout are the same: `signoff sim signoff/pixel.toml
+model` at each corner (8516b29), the ENC and trim runs of `make curves`
+(654e888), and `signoff sim -j 8 signoff/pixel.toml walk leakage loop current
+function startup supply logic flow` (d8f30be, 8 min 47 s on 8 cores).
+`.ci/run` on a clean clone of commit aa39015 with an empty HOME gave the same
+figures (the model's to within 0.02%, since 8516b29 no longer rescales the
+test charge that the fixture already counts), SIGNOFF PASS for both
+configurations and all four planted faults caught, in 22 min 52 s on 8 cores. The corners are
 tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff,
 1.26 V, 85 C, passives bcs). The trim figures come from 30 fixed-seed
 mismatch samples at tt. The datasheet (`doc/datasheet.rst`) has the curves.
@@ -54,7 +55,7 @@ mismatch samples at tt. The datasheet (`doc/datasheet.rst`) has the curves.
 | Supply current (uA) | at most 12 | 4.89 | | | extracted | met |
 | Hit counting errors | 0 | 0 | 0 | 0 | extracted | met |
 | Settling after the supply ramp (us) | at most 200 | 81.6 | 77.4 | 98.1 | extracted | met |
-| Model ToT error at 10 ke- (%) | at most 10 | 4.03 | 2.93 | 3.12 | model against extracted | met |
+| Model ToT error at 10 ke- (%) | at most 10 | 4.03 | 2.91 | 3.13 | model against extracted | met |
 | Trim logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | met |
 | Trim logic setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 17.57 / 0.092 | | | routed | met |
 | Trim logic routing violations | 0 | 0 | | | routed | met |
@@ -221,8 +222,9 @@ from its extraction, and prints the model's and the drawn pixel's ToT from 2
 to 20 ke-, `tot_error_pct` at 10 ke-, the ENC and `stable_threshold_e`. The
 datasheet lists the parameters and how each is found. The planted fault
 `wide_feedback_tail` widens the feedback tail of the schematic, which moves
-the model's discharge but not the drawn pixel, and the row then gives
-33.5% at tt.
+the model's discharge but not the drawn pixel. The row then failed at every
+corner in the faults check of the CI run on aa39015 (33.5% at tt in an
+earlier run on a patched copy of commit c1b957e).
 
 ## Layout
 
