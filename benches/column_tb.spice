@@ -15,27 +15,58 @@
 .param ib_pc=0.1u ib_cmp=0.5u ib_dac=12n ib_br=2.9n
 
 * Supplies, the pixel apart so that its current can be read. The pixel's
-* own supply can also step by supply_step at step_time, with the column held.
-.param supply_start=1 supply_ramp=1n supply_step=0 step_time=1 step_rise=1n
-VDDP vddp 0 PWL(0 {vdd*supply_start} {supply_ramp} {vdd} {step_time} {vdd}
-+ {step_time+step_rise} {vdd+supply_step})
+* rails sit rail_drop inside the foot's, as at the far end of the column.
+* Its VDD can step by supply_step, and its VSS by vss_step with the
+* sensor's return by return_step, at step_time with the column held.
+.param supply_start=1 supply_ramp=1n rail_drop=0
+.param supply_step=0 vss_step=0 return_step=0 step_time=1 step_rise=1n
+VDDP vddp 0 PWL(0 {(vdd-rail_drop)*supply_start} {supply_ramp} {vdd-rail_drop} {step_time} {vdd-rail_drop}
++ {step_time+step_rise} {vdd-rail_drop+supply_step})
+VSSP vssp 0 PWL(0 {rail_drop*supply_start} {supply_ramp} {rail_drop} {step_time} {rail_drop}
++ {step_time+step_rise} {rail_drop+vss_step})
+VRET ret 0 PWL(0 {rail_drop*supply_start} {supply_ramp} {rail_drop} {step_time} {rail_drop}
++ {step_time+step_rise} {rail_drop+return_step})
 VDDB vddb 0 PWL(0 {vdd*supply_start} {supply_ramp} {vdd})
 
-* column bias
-IBCSA vbp_csa 0 PWL(0 {ib_csa*supply_start} {supply_ramp} {ib_csa})
-IBCAS vddb vcas PWL(0 {ib_cas*supply_start} {supply_ramp} {ib_cas})
-IBFB vbp_fb 0 PWL(0 {ib_fb*supply_start} {supply_ramp} {ib_fb})
-IBLP vddb vbn_lp PWL(0 {ib_lp*supply_start} {supply_ramp} {ib_lp})
-IBFBK vddb vfbk PWL(0 {ib_fbk*supply_start} {supply_ramp} {ib_fbk})
-IBPC vbp_pc 0 PWL(0 {ib_pc*supply_start} {supply_ramp} {ib_pc})
-IBCMP vbp_cmp 0 PWL(0 {ib_cmp*supply_start} {supply_ramp} {ib_cmp})
-IBDAC vbp_dac 0 PWL(0 {ib_dac*supply_start} {supply_ramp} {ib_dac})
-IBBR vddb vbr PWL(0 {ib_br*supply_start} {supply_ramp} {ib_br})
-XBIAS vbp_csa vcas vbp_fb vbn_lp vfbk vbp_pc vbp_cmp vbp_dac vref vbr vddb 0 pixel_bias
+* column bias at the foot
+IBCSA vbp_csa_foot 0 PWL(0 {ib_csa*supply_start} {supply_ramp} {ib_csa})
+IBCAS vddb vcas_foot PWL(0 {ib_cas*supply_start} {supply_ramp} {ib_cas})
+IBFB vbp_fb_foot 0 PWL(0 {ib_fb*supply_start} {supply_ramp} {ib_fb})
+IBLP vddb vbn_lp_foot PWL(0 {ib_lp*supply_start} {supply_ramp} {ib_lp})
+IBFBK vddb vfbk_foot PWL(0 {ib_fbk*supply_start} {supply_ramp} {ib_fbk})
+IBPC vbp_pc_foot 0 PWL(0 {ib_pc*supply_start} {supply_ramp} {ib_pc})
+IBCMP vbp_cmp_foot 0 PWL(0 {ib_cmp*supply_start} {supply_ramp} {ib_cmp})
+IBDAC vbp_dac_foot 0 PWL(0 {ib_dac*supply_start} {supply_ramp} {ib_dac})
+IBBR vddb vbr_foot PWL(0 {ib_br*supply_start} {supply_ramp} {ib_br})
+XBIAS vbp_csa_foot vcas_foot vbp_fb_foot vbn_lp_foot vfbk_foot vbp_pc_foot vbp_cmp_foot
++ vbp_dac_foot vref_foot vbr_foot vddb 0 pixel_bias
 
 * global threshold stacked on VREF
-VDVTH vth_src vref {dvth}
-RVTH vth_src vth 1k
+VDVTH vth_src vref_foot {dvth}
+RVTH vth_src vth_foot 1k
+
+* Run each line 14 mm up the column to the pixel under test: Metal4 of
+* 0.26 um at 88 mOhm a square, and the 25 um of each 55 um pitch that the
+* drawn pixel's own wiring leaves out, at 0.1 fF/um.
+.param line_r=4.7k line_c=0.64p
+.subckt column_line FOOT FAR
+XC1 FOOT 0 cparasitic c={line_c/4}
+XR1 FOOT MID Rparasitic r={line_r/2}
+XC2 MID 0 cparasitic c={line_c/2}
+XR2 MID FAR Rparasitic r={line_r/2}
+XC3 FAR 0 cparasitic c={line_c/4}
+.ends column_line
+XLCSA vbp_csa_foot vbp_csa column_line
+XLCAS vcas_foot vcas column_line
+XLFB vbp_fb_foot vbp_fb column_line
+XLLP vbn_lp_foot vbn_lp column_line
+XLFBK vfbk_foot vfbk column_line
+XLPC vbp_pc_foot vbp_pc column_line
+XLCMP vbp_cmp_foot vbp_cmp column_line
+XLDAC vbp_dac_foot vbp_dac column_line
+XLREF vref_foot vref column_line
+XLBR vbr_foot vbr column_line
+XLTH vth_foot vth column_line
 
 * static trim code through the column drivers
 VTRIM4 trim4_src 0 {vdd*floor(trim/16)}

@@ -71,7 +71,15 @@ def test_leakage_is_drawn_out_of_in():
     leak = [card.split() for card in cards(ROOT / "benches/pixel_tb.spice") if card.split()[0].upper() == "ILEAK"]
     assert len(leak) == 1
     plus, minus = leak[0][1:3]
-    assert (plus.lower(), minus) == ("in", "0"), "a positive ileak must leave IN"
+    assert (plus.lower(), minus.lower()) == ("in", "ret"), "a positive ileak must leave IN for the sensor's return"
+
+
+# detector between IN and the sensor's return, which the fixture drives
+def test_detector_returns_to_driven_node():
+    detector = [card.split() for card in cards(ROOT / "benches/pixel_tb.spice") if card.split()[0].upper() == "CDET"]
+    assert len(detector) == 1 and [node.lower() for node in detector[0][1:3]] == ["in", "ret"]
+    sources = [card.split() for card in cards(ROOT / "benches/column_tb.spice") if card.split()[0].upper() == "VRET"]
+    assert len(sources) == 1 and [node.lower() for node in sources[0][1:3]] == ["ret", "0"]
 
 
 # injection capacitor shared by pixel and fixture
