@@ -10,9 +10,11 @@
 .param cinj={cap_carea*cinj_w*cinj_l + 40e-18*2*(cinj_w+cinj_l) + cinj_wiring}
 .param qe=1.602177e-19 vinj_rest=1.0
 
-* bias currents from the column, ramped with the supplies
+* bias currents from the column, ramped with the supplies. Lines with a
+* driver get k times the master current of one pixel's device.
 .param ib_csa=4u ib_cas=2u ib_fb=30n ib_lp=15n ib_fbk=4u
-.param ib_pc=0.1u ib_cmp=0.5u ib_dac=12n ib_br=2.9n
+.param ib_pc=0.1u ib_cmp=0.5u ib_dac=12n ib_br=2.9n ib_hold=3n
+.param k_fb=32 k_lp=32 k_pc=8 k_dac=64 k_br=64
 
 * Supplies, the pixel apart so that its current can be read. The pixel's
 * rails sit rail_drop inside the foot's, as at the far end of the column.
@@ -31,15 +33,16 @@ VDDB vddb 0 PWL(0 {vdd*supply_start} {supply_ramp} {vdd})
 * column bias at the foot
 IBCSA vbp_csa_foot 0 PWL(0 {ib_csa*supply_start} {supply_ramp} {ib_csa})
 IBCAS vddb vcas_foot PWL(0 {ib_cas*supply_start} {supply_ramp} {ib_cas})
-IBFB vbp_fb_foot 0 PWL(0 {ib_fb*supply_start} {supply_ramp} {ib_fb})
-IBLP vddb vbn_lp_foot PWL(0 {ib_lp*supply_start} {supply_ramp} {ib_lp})
+IBFB vbp_fb_foot 0 PWL(0 {k_fb*ib_fb*supply_start} {supply_ramp} {k_fb*ib_fb})
+IBLP vddb vbn_lp_foot PWL(0 {k_lp*ib_lp*supply_start} {supply_ramp} {k_lp*ib_lp})
 IBFBK vddb vfbk_foot PWL(0 {ib_fbk*supply_start} {supply_ramp} {ib_fbk})
-IBPC vbp_pc_foot 0 PWL(0 {ib_pc*supply_start} {supply_ramp} {ib_pc})
+IBPC vbp_pc_foot 0 PWL(0 {k_pc*ib_pc*supply_start} {supply_ramp} {k_pc*ib_pc})
 IBCMP vbp_cmp_foot 0 PWL(0 {ib_cmp*supply_start} {supply_ramp} {ib_cmp})
-IBDAC vbp_dac_foot 0 PWL(0 {ib_dac*supply_start} {supply_ramp} {ib_dac})
-IBBR vddb vbr_foot PWL(0 {ib_br*supply_start} {supply_ramp} {ib_br})
+IBDAC vbp_dac_foot 0 PWL(0 {k_dac*ib_dac*supply_start} {supply_ramp} {k_dac*ib_dac})
+IBBR vddb vbr_foot PWL(0 {k_br*ib_br*supply_start} {supply_ramp} {k_br*ib_br})
+IBHOLD hold 0 PWL(0 {ib_hold*supply_start} {supply_ramp} {ib_hold})
 XBIAS vbp_csa_foot vcas_foot vbp_fb_foot vbn_lp_foot vfbk_foot vbp_pc_foot vbp_cmp_foot
-+ vbp_dac_foot vref_foot vbr_foot vddb 0 pixel_bias
++ vbp_dac_foot vref_foot vbr_foot hold vddb 0 pixel_bias
 
 * global threshold stacked on VREF
 VDVTH vth_src vref_foot {dvth}

@@ -1,7 +1,7 @@
 """Transient runs of the whole pixel"""
 
 from .search import LateDecision, PixelSearch, describe, patiently
-from .spice import BenchError, Setup, Simulator, report
+from .spice import PIXEL_FIXTURE, BenchError, Setup, Simulator, report
 from .waveform import hit_response
 
 # injection and run lengths
@@ -29,9 +29,10 @@ TIMING_STEP = 0.5e-9
 class Pixel(PixelSearch):
     """The pixel in the shared testbench fixture, one transient per injection."""
 
-    def __init__(self, setup, name, nominal=False, window=DECISION_WINDOW, **params):
+    def __init__(self, setup, name, nominal=False, window=DECISION_WINDOW, fixture=PIXEL_FIXTURE, **params):
         super().__init__(**params)
-        self.simulator = Simulator(setup, name, nominal)
+        self.simulator = Simulator(setup, name, nominal, fixture=fixture)
+        self.rail_drop = setup.params.get("rail_drop", 0.0)
         self.vdd = setup.vdd
         self.name = name
         self.window = window

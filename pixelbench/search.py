@@ -180,6 +180,7 @@ class PixelSearch:
     """
 
     name = "pixel"
+    rail_drop = 0.0
 
     def __init__(self, **params):
         self.params = {"dvth": 25e-3, "trim": 16, "ileak": 0.0}

@@ -262,6 +262,7 @@ class Setup:
     vdd: float
     corner: str
     seed: str
+    params: dict
 
     @classmethod
     def from_environment(cls, environ=os.environ):
@@ -290,11 +291,35 @@ class Setup:
             vdd=vdd,
             corner=environ.get("SIGNOFF_CORNER", ""),
             seed=environ.get("SIGNOFF_SEED", ""),
+            params=fixture_params(environ),
         )
+
+
+# fixture parameters that a row may set with `at`
+FIXTURE_PARAMS = ("rail_drop",)
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 10m, 1.5meg or 2e-3."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    return float(match[1]) * SPICE_SCALE.get(match[2], 1.0)
+
+
+def fixture_params(environ):
+    """Fixture parameters that signoff passes as SIGNOFF_<NAME>, as numbers."""
+    return {
+        name: spice_number(environ[f"SIGNOFF_{name.upper()}"])
+        for name in FIXTURE_PARAMS
+        if environ.get(f"SIGNOFF_{name.upper()}")
+    }
 
 
 # testbench files that every run includes after the pixel
 PIXEL_FIXTURE = ("column_tb.spice", "pixel_tb.spice")
+COLUMN_FIXTURE = ("column_tb.spice", "pixel_tb.spice", "column_load.spice")
 BLOCK_FIXTURE = ("column_tb.spice", "block_tb.spice")
 
 
@@ -353,6 +378,7 @@ class Simulator:
         self.runs += 1
         lines = [f"* {title}"]
         lines += [f".include {path}" for path in self.includes]
+        params = dict(self.setup.params, **params)
         lines += [f".param {name}={value:.9g}" for name, value in params.items()]
         # Start the operating point with gmin stepping: plain Newton fails on
         # this pixel and wastes about a sixth of each run before it gives up.

@@ -7,10 +7,25 @@ from .spice import run_bench
 
 SMALL_CHARGE = 1500.0
 LARGE_CHARGE = 20000.0
+THRESHOLD_GUESS = 300.0
 
 
 def measure_walk(pixel, figures):
-    """Tune the pixel to 1 ke- and return the time walk in seconds."""
+    """Tune the pixel to 1 ke- and return the time walk in seconds.
+
+    A pixel whose rails sit inside the foot's first reports its threshold
+    at the global setting that a pixel at the foot needs, which is the
+    setting that it shares in a column.
+    """
+    drop = pixel.rail_drop
+    if drop:
+        pixel.params["rail_drop"] = 0.0
+        foot_dvth, _ = pixel.tune(verify=False)
+        pixel.params["rail_drop"] = drop
+        shared = pixel.threshold(1000.0 - THRESHOLD_GUESS, 1000.0 + THRESHOLD_GUESS, dvth=foot_dvth)
+        figures.add("foot_dvth_mv", foot_dvth * 1e3, 4)
+        figures.add("threshold_at_foot_dvth_e", shared, 1)
+
     dvth, threshold = pixel.tune()
     figures.add("dvth_mv", dvth * 1e3, 4)
     figures.add("threshold_e", threshold, 1)

@@ -241,7 +241,7 @@ def simulator_with(tmp_path, cases, netlist):
     from conftest import ROOT
 
     header = (cases / "header_tt_sample.spice").read_text()
-    setup = Setup(root=ROOT, folder=tmp_path, header=header, netlist=netlist, vdd=1.2, corner="tt", seed="3")
+    setup = Setup(root=ROOT, folder=tmp_path, header=header, netlist=netlist, vdd=1.2, corner="tt", seed="3", params={})
     return Simulator(setup, "walk")
 
 
@@ -320,3 +320,18 @@ def test_wrdata_other_scales(tmp_path):
         read_wrdata(path, ["hr", "hi"])
     with pytest.raises(BenchError):
         read_wrdata(path, ["hr", "hi"], "v-sweep")
+
+
+# fixture parameters set by a row's at
+def test_fixture_params_read_as_numbers():
+    from pixelbench.spice import fixture_params
+    assert fixture_params({"SIGNOFF_RAIL_DROP": "10m", "SIGNOFF_CORNER": "tt"}) == {"rail_drop": pytest.approx(0.01)}
+    assert fixture_params({"SIGNOFF_RAIL_DROP": "0.0"}) == {"rail_drop": 0.0}
+    assert fixture_params({}) == {}
+
+
+@pytest.mark.parametrize("text", ["10 m", "ten", "1e", "-"])
+def test_garbled_fixture_param_fails(text):
+    from pixelbench.spice import fixture_params
+    with pytest.raises(BenchError):
+        fixture_params({"SIGNOFF_RAIL_DROP": text})
