@@ -64,15 +64,16 @@ XMDAC VBP_DAC VBP_DAC VDD VDD sg13_lv_pmos w=76.8u l=4u ng=256 ad=14.592p as=14.
 * 27 ns.
 XMBR VBR VBR VSS VSS sg13_lv_nmos w=9.6u l=40u ng=64 ad=1.824p as=1.878p pd=19.2u ps=19.8u
 XMREF VREF VBR VSS VSS sg13_lv_nmos w=9.6u l=40u ng=64 ad=1.824p as=1.878p pd=19.2u ps=19.8u
-XMRE NRD VBR VREF VSS sg13_lv_nmos w=960u l=5u ng=6400 ad=182.4p as=182.43p pd=1920u ps=1920.2u
+XMRE VDD VBR VREF VSS sg13_lv_nmos w=960u l=5u ng=6400 ad=182.4p as=182.43p pd=1920u ps=1920.2u
 
 * Power-up hold. The elements recover from a positive step at only UT/tau,
 * about 0.6 mV/us, so OUT and VFBK must settle while they are still strong.
-* The replica's drain stays open until XMTS (3 nA) has charged 0.29 pF to
-* the inverter threshold, about 60 us after the supply. Until then XMHD
-* holds VREF at ground, VBR - VREF is over 0.1 V and the elements are 30
-* times stronger. VREF then rises and the inputs follow it from below,
-* which is their fast direction.
+* Until XMTS (3 nA) has charged 0.29 pF to the inverter threshold, about
+* 60 us after the supply, XMHD holds VREF at ground against the replica,
+* VBR - VREF is over 0.1 V and the elements are 30 times stronger. VREF
+* then rises and the inputs follow it from below, which is their fast
+* direction. The replica's drain stays on VDD, because switching it kicked
+* VBR through the replica's gate and left VREF high after the release.
 XMHD VREF NTB VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * Time the hold from a master of its own, fed by the bench, never from a
@@ -82,5 +83,4 @@ XMTS NT HOLD VDD VDD sg13_lv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.
 XCT NT VSS cap_cmim w=13.8u l=13.8u
 XMTP NTB NT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMTN NTB NT VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMSW NRD NTB VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends pixel_bias
