@@ -13,6 +13,7 @@ RINJ inj_src inj 50
 
 .control
 save v(hit) v(xdut.cmpp) v(xdut.outn) v(vddp) v(xdut.xcmp.tail)
++ v(xdut.xcmp.x) v(xdut.xcmp.d1)
 
 * Trip point from a 10 mV/us ramp of the input difference. Steps stay under
 * 0.5 ns in every run, because the counter flip-flop on HIT otherwise stops
@@ -28,6 +29,16 @@ meas tran tail_at find v(xdut.xcmp.tail) when v(hit)=0.6 rise=1
 let cmp_tail_margin_v = vdd_at - tail_at
 echo "cmp_tail_margin_v = $&cmp_tail_margin_v"
 set trip = "$&trip"
+
+* second stage trip against the mirror's balance (X = D1)
+let balance = v(xdut.xcmp.x) - v(xdut.xcmp.d1)
+meas tran vin_balance find vin when balance=0 rise=1
+meas tran x_at_trip find v(xdut.xcmp.x) when v(hit)=0.6 rise=1
+meas tran d1_at_trip find v(xdut.xcmp.d1) when v(hit)=0.6 rise=1
+let trip_over_balance_mv = 1000*(trip - vin_balance)
+let x_over_d1_mv = 1000*(x_at_trip - d1_at_trip)
+echo "trip_over_balance_mv = $&trip_over_balance_mv"
+echo "x_over_d1_mv = $&x_over_d1_mv"
 
 * delay from 50 mV below the trip to 10 mV and 100 mV above it
 alterparam vsweep = 0

@@ -42,11 +42,11 @@ proc draw_comparator {} {
         XDUMPR  pmos 1    0.5  1 $gate_top    7.31  3.1   \
         XMIRROR nmos 0.8  1.5  2 $gate_bar    4.72  1.35  \
         XDUMN   nmos 0.8  1.5  1 $gate_bottom 1.39  1.35  \
-        XMCS    nmos 0.3  0.2  1 $gate_top    7.4   1.695 \
-        XMIN    nmos 0.15 0.13 1 $gate_top    8.485 1.81  \
+        XMCS    nmos 0.4  0.5  1 $gate_top    7.55  1.62  \
+        XMIN    nmos 0.15 0.13 1 $gate_top    8.785 1.81  \
         XDP     pmos 2    2    1 $gate_bottom 1.85  6.915 \
-        XMT     pmos 1    2    1 $gate_bottom 4.74  6.415 \
-        XMCL    pmos 1    2    1 $gate_bottom 7.63  6.415 \
+        XMT     pmos 1.6  2    1 $gate_bottom 4.74  6.715 \
+        XMCL    pmos 0.4  2    1 $gate_bottom 7.63  6.115 \
         XMIP    pmos 0.3  0.13 1 $gate_bottom 9.585 6.065]
 
     # generate the device cells before the top cell is edited
@@ -83,13 +83,13 @@ proc draw_comparator {} {
     comparator_box m1 0.32 0.905 0.58 1.115
     comparator_box m1 2.2 0.905 2.46 1.115
     comparator_box m1 6.98 0.45 7.24 1.68
-    comparator_box m1 8.07 0.45 8.33 1.755
+    comparator_box m1 8.37 0.45 8.63 1.755
 
     # VDD: source columns up to the tie strip
     comparator_box m1 0.53 7.94 0.79 8.45
     comparator_box m1 2.91 7.94 3.17 8.45
     comparator_box m1 3.42 6.94 3.68 8.45
-    comparator_box m1 6.31 6.94 6.57 8.45
+    comparator_box m1 6.31 6.34 6.57 8.45
     comparator_box m1 9.2 6.24 9.46 8.45
 
     # TAIL: pair sources, dummies, well tie, up to the tail device
@@ -115,8 +115,8 @@ proc draw_comparator {} {
     # X: pair drain, mirror drain and common-source gate
     comparator_box m1 4.47 2.1 4.73 2.575
     comparator_box m1 6.47 1.775 6.73 2.26
-    comparator_box m1 7.27 1.89 7.53 2.26
-    comparator_box m1 4.47 2.1 7.53 2.26
+    comparator_box m1 7.32 1.865 7.78 2.26
+    comparator_box m1 4.47 2.1 7.68 2.26
     comparator_via 5.4 2.18
 
     # inputs: OUTP along Metal2, OUTN along Metal1 under it
@@ -137,20 +137,21 @@ proc draw_comparator {} {
     comparator_via 0.3 5.75
 
     # Y: common-source drain to the load, both inverter gates
-    comparator_box m1 7.54 1.37 7.84 1.68
-    comparator_via 7.69 1.575
-    comparator_box m2 7.585 1.47 7.795 2.235
-    comparator_box m2 8.75 1.985 8.96 6.45
-    comparator_box m1 8.33 1.965 8.64 2.27
-    comparator_via 8.485 2.11
-    comparator_box m2 7.585 1.985 8.96 2.235
+    comparator_box m1 7.84 1.37 8.14 1.68
+    comparator_via 7.99 1.575
+    comparator_box m2 7.885 1.47 8.095 2.235
+    comparator_box m2 8.75 1.985 8.96 6.22
+    comparator_box m1 8.63 1.965 8.94 2.27
+    comparator_via 8.785 2.11
+    comparator_box m2 7.885 1.985 8.96 2.235
     comparator_box m1 8.705 4.895 9.715 5.105
     comparator_via 8.855 5.0
-    comparator_via 8.82 6.3
+    comparator_via 8.82 6.2
+    comparator_box m1 8.69 6.05 8.95 6.42
     comparator_box m1 9.455 4.895 9.715 5.87
 
     # HIT: inverter drains and the output pin
-    comparator_box m1 8.64 1.45 10.25 1.755
+    comparator_box m1 8.94 1.45 10.25 1.755
     comparator_via 10.1 1.6
     comparator_box m2 10.0 1.45 10.21 6.505
     comparator_box m2 9.69 6.295 10.21 6.505
