@@ -27,10 +27,25 @@ XCF IN OUT cap_cmim w=1.6u l=1.6u
 * Filter the load's gate line to the pixel's own VDD, so that a step of the
 * pixel's supply leaves the load's VGS unchanged for microseconds. The
 * column master alone drives the line through about 25 kOhm, which let the
-* load current follow a 10 mV step within 10 ns and fire HIT at 1 ke-. The
-* 0.15u/20u PMOS, held on by VSS, adds about 11 MOhm (3 us with the 5u/5u
-* PMOS, which runs in strong inversion and so gives about 0.3 pF).
-XRL VBP_CSA VSS VBL VDD sg13_lv_pmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XDP VDD VBL VDD VDD sg13_lv_pmos w=5u l=5u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+* load current follow a 10 mV step within 10 ns and fire HIT at 1 ke-.
+* The series element is an NMOS, because the line sits only 0.34 V above
+* VSS at ss_cold and no PMOS there conducts with its gate inside the rails.
+* Its gate sits one follower VSG above VBL, so it runs in weak inversion at
+* every corner: 15 to 50 MOhm, 2.5 to 7.5 us with the MIM below.
+XRL VBP_CSA VGL VBL VSS sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* follower bias, 60 nA from four 0.15u/5u units in series on VBL. The wide
+* follower sits in its own well, since one tied to VDD gained 0.1 V of VSG
+* and cut the element to 6 MOhm.
+XSL1 NS1 VBL VDD VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XSL2 NS2 VBL NS1 VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XSL3 NS3 VBL NS2 VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XSL4 VGL VBL NS3 VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XFL VSS VBL VGL VGL sg13_lv_pmos w=12u l=0.3u ng=6 ad=1.98p as=2.4p pd=15.96u ps=18.72u
+
+* Hold VBL with a MIM, never a MOS gate: the 5u/5u PMOS cap leaked up to
+* 1 nA into this node. The load's own gate still leaks 30 to 320 pA,
+* about 3 mV across the element at ff_hot.
+XDP VBL VDD cap_cmim w=8.2u l=12.4u
 XDC VSS VCAS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends csa

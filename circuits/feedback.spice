@@ -34,17 +34,19 @@ XMR7 NR6 VBN_LP NR7 VSS sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u 
 XMR8 NR7 VBN_LP NLP VSS sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XCLP NLP VSS cap_cmim w=6u l=6u
 
-* Filter the tail line to the pixel's own VDD with a MIM cap, 14u x 14u
-* or about 0.3 pF, behind an 11 MOhm PMOS held on by VSS. The master sits
-* in weak inversion, where a MOS cap gives little, and its noise on this
-* line cost 5 e- of ENC at ff_hot. Without the series device a 20 mV step
-* of the pixel's supply moved IK within 0.4 us, as a leakage step would.
-XRF VBP_FB VSS VBF VDD sg13_lv_pmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XDF VBF VDD cap_cmim w=14u l=14u
+* Filter the tail line to the pixel's own VDD. Without the series element
+* a 20 mV step of the pixel's supply moved IK within 0.4 us, as a leakage
+* step would. The NMOS element's gate sits one follower VSG above VBF, so
+* it conducts in weak inversion at every corner, about 25 to 70 MOhm.
+* The MIM is kept to 96 fF because 256 of them load the 30 nA line.
+XRF VBP_FB VGF VBF VSS sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XDF VBF VDD cap_cmim w=8u l=8u
 
-* Decouple the baseline to VSS. VBN_LP gets no decoupling: its 15 nA
-* replica could not slew a local cap, which held the low pass off for
-* 100 us after power-up at ff_hot, and its noise is filtered by the low
-* pass itself.
-XDK VSS VFBK VSS VSS sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* follower bias, 9 nA from a 0.15u/20u copy of the tail
+XSF VGF VBF VDD VDD sg13_lv_pmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XFF VSS VBF VGF VDD sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.36p as=1.7p pd=10.72u ps=13.4u
+
+* VFBK and VBN_LP get no decoupling here. VBN_LP's 15 nA replica could not
+* slew a local cap, which held the low pass off for 100 us after power-up
+* at ff_hot, and its noise is filtered by the low pass itself.
 .ends feedback

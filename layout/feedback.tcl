@@ -13,10 +13,11 @@ proc draw_feedback {} {
     set pair [magic::gencell_makecell $pmos w 0.15 l 8 botc 0 viagate 0 polycov 90]
     set tail [magic::gencell_makecell $pmos w 0.15 l 6 botc 0 viagate 0 polycov 90]
     set mirror [magic::gencell_makecell $nmos w 0.15 l 10 botc 0 viagate 0 polycov 90]
-    set series [magic::gencell_makecell $pmos w 0.15 l 20 botc 0 viagate 0 polycov 90]
-    set decap [magic::gencell_makecell $nmos w 2 l 2 botc 0 viasrc 0 viadrn 0 viagate 0 polycov 70]
+    set source [magic::gencell_makecell $pmos w 0.15 l 20 botc 0 viagate 0 polycov 90]
+    set element [magic::gencell_makecell $nmos w 0.15 l 20 botc 0 viagate 0 polycov 90]
+    set follower [magic::gencell_makecell $pmos w 2 l 0.5 nf 4 botc 0 viagate 0]
     set filter [magic::gencell_makecell sg13g2::cap_cmim w 6 l 6]
-    set bypass [magic::gencell_makecell sg13g2::cap_cmim w 14 l 14]
+    set bypass [magic::gencell_makecell sg13g2::cap_cmim w 8 l 8]
 
     cellname create feedback
     load feedback
@@ -28,10 +29,11 @@ proc draw_feedback {} {
         $pair   XMA 3.1 5.72 90 \
         $mirror XMD 4.1 6.72 270 \
         $tail   XMT 2.2 15.87 270 \
-        $series XRF 12.3 11.72 270 \
-        $decap  XDK 14.6 4.0 0 \
+        $source XSF 12.3 11.72 270 \
+        $element XRF 16.0 11.72 270 \
+        $follower XFF 14.15 4.3 270 \
         $filter XCLP 3.6 3.6 0 \
-        $bypass XDF 7.6 15.3 0]
+        $bypass XDF 10.78 15.0 0]
     for {set index 1} {$index <= 8} {incr index} {
         lappend devices $lowpass XMR$index [expr {5.0 + 0.9 * ($index - 1)}] 11.72 270
     }
@@ -128,31 +130,36 @@ proc draw_feedback {} {
     layout_paint m2 0 6.4 3.305 6.6
     layout_via1 3.305 6.5
 
-    # wire VFBK to its pair gate and decap
+    # wire VFBK to its pair gate
     layout_pin VFBK 0 4.0 0.6 4.6
     layout_via1 1.995 4.3
-    layout_via1 14.6 5.125
-    layout_paint m2 0 4.2 14.7 4.4
-    layout_paint m2 14.5 4.2 14.7 5.125
+    layout_paint m2 0 4.2 2.195 4.4
 
-    # wire VBF to tail gate, series device and bypass top plate
+    # wire VBF to tail gate, source gate, follower gate, element and bypass top plate
     layout_via1 1.995 17.0
-    layout_paint m2 1.995 16.9 15.9 17.1
-    layout_paint m2 12.255 16.9 12.545 22.04
+    layout_paint m2 1.995 16.9 16.245 17.1
+    layout_via1 12.095 17.0
+    layout_paint m1 12.015 2.75 13.105 2.95
+    layout_paint m1 12.945 2.75 13.105 5.85
+    layout_paint m2 15.955 16.9 16.245 22.04
     layout_stack 15.9 17.0
     layout_island 15.9 17.0
     layout_paint m6 14.2 16.18 16.53 17.82
 
-    # wire VBP_FB from the series device to its port
-    layout_paint m2 12.255 1.08 $width 1.6
+    # wire VBP_FB from the element to its port
     layout_pin VBP_FB [expr {$width - 0.6}] 1.0 $width 1.6
+    layout_paint m2 15.955 1.08 $width 1.6
 
-    # tie series device gate to VSS and its well to VDD
-    layout_paint m1 11.99 3.2 12.2 5.8
-    layout_paint m1 11.99 5.55 15.92 5.8
-    layout_paint m1 12.295 21.79 12.505 22.3
-    layout_paint m1 12.295 1.15 12.505 1.65
+    # widen the element and source pads to the minimum metal area
+    foreach x {12.295 15.995} {
+        layout_paint m1 $x 21.79 [expr {$x + 0.21}] 22.3
+        layout_paint m1 $x 1.15 [expr {$x + 0.21}] 1.65
+    }
+
+    # tie source to VDD and its well to VDD
+    layout_paint m2 12.255 21.84 12.545 23.0
     layout_paint nwell 11.94 0.78 12.86 22.9
+    layout_paint nwell 12.8 2.0 13.1 6.6
     layout_paint nwell 11.94 20.7 13.7 22.9
     layout_paint nsd 13.0 21.0 13.4 22.4
     layout_paint nsc 13.07 21.07 13.33 22.33
@@ -160,17 +167,31 @@ proc draw_feedback {} {
     layout_via1 13.2 22.4
     layout_paint m2 13.0 22.4 13.4 23.0
 
+    # wire VGF from the source to the follower and the element gate
+    layout_paint m2 12.255 1.15 12.545 1.7
+    layout_paint via2 12.3 1.4 12.5 1.6
+    layout_paint m3 12.25 1.35 12.55 3.57
+    layout_paint m3 12.25 3.27 14.1 3.57
+    layout_paint m2 13.9 3.27 14.1 3.57
+    layout_paint via2 13.9 3.32 14.1 3.52
+    foreach y {3.42 5.18} {
+        layout_paint m2 15.2 [expr {$y - 0.1}] 15.8 [expr {$y + 0.1}]
+        layout_via1 15.795 $y
+    }
+
+    # tie follower drain to VSS
+    foreach y {2.54 4.3 6.06} {
+        layout_paint m2 12.76 [expr {$y - 0.1}] 13.4 [expr {$y + 0.1}]
+    }
+    layout_paint m2 12.76 0.3 12.96 6.16
+
     # tie bypass bottom plate to VDD
+    layout_paint m5 9.8 19.4 10.2 23.45
     layout_stack 10.0 23.25
-    layout_paint m5 9.8 22.8 10.2 23.45
 
     # wire VBN_LP to low pass gates and port
     layout_paint m1 4.69 10.9 11.7 11.1
     layout_via1 11.55 11.0
     layout_paint m2 11.55 10.9 $width 11.1
     layout_pin VBN_LP [expr {$width - 0.6}] 10.7 $width 11.3
-
-    # tie decap terminals to VSS
-    layout_paint m1 15.66 0.3 15.92 5.8
-    layout_paint m1 13.28 2.7 15.92 2.98
 }
