@@ -16,6 +16,7 @@ proc draw_feedback {} {
     set source [magic::gencell_makecell $pmos w 0.15 l 20 botc 0 viagate 0 polycov 90]
     set element [magic::gencell_makecell $nmos w 0.15 l 20 botc 0 viagate 0 polycov 90]
     set follower [magic::gencell_makecell $pmos w 2 l 0.5 nf 4 botc 0 viagate 0]
+    set starter [magic::gencell_makecell $pmos w 0.15 l 1.5 botc 0 viagate 0 polycov 50]
     set filter [magic::gencell_makecell sg13g2::cap_cmim w 6 l 6]
     set bypass [magic::gencell_makecell sg13g2::cap_cmim w 8 l 8]
 
@@ -32,6 +33,7 @@ proc draw_feedback {} {
         $source XSF 12.3 11.72 270 \
         $element XRF 16.0 11.72 270 \
         $follower XFF 14.15 4.3 270 \
+        $starter XUF 14.0 8.0 0 \
         $filter XCLP 3.6 3.6 0 \
         $bypass XDF 10.78 15.0 0]
     for {set index 1} {$index <= 8} {incr index} {
@@ -178,6 +180,17 @@ proc draw_feedback {} {
         layout_paint m2 15.2 [expr {$y - 0.1}] 15.8 [expr {$y + 0.1}]
         layout_via1 15.795 $y
     }
+
+    # start VGF from VBF while VBF sits above the line
+    layout_paint m1 12.945 5.85 13.105 8.0
+    layout_paint m1 15.0 7.795 15.8 8.005
+    layout_paint m2 16.35 1.0 16.55 8.7
+    layout_paint m2 14.0 8.3 16.55 8.7
+    layout_via1 14.0 8.5
+    layout_paint m1 13.82 8.2 14.18 8.4
+    layout_paint m2 12.93 7.3 13.13 8.05
+    layout_paint m2 14.87 7.3 15.07 8.05
+    layout_paint nwell 12.8 7.3 13.2 8.5
 
     # tie follower drain to VSS
     foreach y {2.54 4.3 6.06} {
