@@ -46,10 +46,11 @@ XDF VBF VDD cap_cmim w=8u l=8u
 XSF VGF VBF VDD VDD sg13_lv_pmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XFF VSS VBF VGF VDD sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.36p as=1.7p pd=10.72u ps=13.4u
 
-* Start the filter. At power-up VBF rides up with VDD on its MIM, the
-* source is off and the element with it. This device lifts VGF while VBF
-* sits above the line, and is off once they meet.
-XUF VGF VBP_FB VBF VDD sg13_lv_pmos w=0.15u l=1.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* Start the filter. At power-up VBF rides up with VDD on its MIM, which
+* turns the source off, and VGF and the element stay off with it. This
+* diode lifts VGF while VBF sits above it, and is reverse biased by the
+* follower's VSG once the filter runs.
+XUF VGF VGF VBF VDD sg13_lv_pmos w=0.15u l=1.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * VFBK and VBN_LP get no decoupling here. VBN_LP's 15 nA replica could not
 * slew a local cap, which held the low pass off for 100 us after power-up

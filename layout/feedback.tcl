@@ -181,13 +181,10 @@ proc draw_feedback {} {
         layout_via1 15.795 $y
     }
 
-    # start VGF from VBF while VBF sits above the line
+    # start VGF from VBF through a diode
     layout_paint m1 12.945 5.85 13.105 8.0
     layout_paint m1 15.0 7.795 15.8 8.005
-    layout_paint m2 16.35 1.0 16.55 8.7
-    layout_paint m2 14.0 8.3 16.55 8.7
-    layout_via1 14.0 8.5
-    layout_paint m1 13.82 8.2 14.18 8.4
+    layout_paint m1 14.2 7.795 15.12 8.285
     layout_paint m2 12.93 7.3 13.13 8.05
     layout_paint m2 14.87 7.3 15.07 8.05
     layout_paint nwell 12.8 7.3 13.2 8.5
