@@ -37,10 +37,10 @@ XRL VBP_CSA VGL VBL VSS sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u 
 * follower bias, 60 nA from four 0.15u/5u units in series on VBL. The wide
 * follower sits in its own well, since one tied to VDD gained 0.1 V of VSG
 * and cut the element to 6 MOhm.
-XSL1 NS1 VBL VDD VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XSL2 NS2 VBL NS1 VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XSL3 NS3 VBL NS2 VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XSL4 VGL VBL NS3 VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XSL1 NS1 VCAS VDD VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XSL2 NS2 VCAS NS1 VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XSL3 NS3 VCAS NS2 VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XSL4 VGL VCAS NS3 VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XFL VSS VBL VGL VGL sg13_lv_pmos w=12u l=0.3u ng=6 ad=1.98p as=2.4p pd=15.96u ps=18.72u
 
 * Hold VBL with a MIM, never a MOS gate: the 5u/5u PMOS cap leaked up to

@@ -43,14 +43,13 @@ XRF VBP_FB VGF VBF VSS sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u p
 XDF VBF VDD cap_cmim w=8u l=8u
 
 * follower bias, 9 nA from a 0.15u/20u copy of the tail
-XSF VGF VBF VDD VDD sg13_lv_pmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XSF VGF VBP_FB VDD VDD sg13_lv_pmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XFF VSS VBF VGF VDD sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.36p as=1.7p pd=10.72u ps=13.4u
 
 * Start the filter. At power-up VBF rides up with VDD on its MIM, which
 * turns the source off, and VGF and the element stay off with it. This
 * diode lifts VGF while VBF sits above it, and is reverse biased by the
 * follower's VSG once the filter runs.
-XUF VGF VGF VBF VDD sg13_lv_pmos w=0.15u l=1.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * VFBK and VBN_LP get no decoupling here. VBN_LP's 15 nA replica could not
 * slew a local cap, which held the low pass off for 100 us after power-up

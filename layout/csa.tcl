@@ -125,13 +125,10 @@ proc draw_csa {} {
     layout_paint m1 8.695 0.85 8.905 1.35
     layout_paint m1 8.695 21.49 8.905 21.95
 
-    # wire VBL to element, load gate, source gates, follower gate and bypass
+    # wire VBL to element, load gate, follower gate and bypass
     layout_via1 5.575 9.7
     layout_paint m2 5.475 9.7 5.675 21.74
     layout_paint m2 5.475 21.5 8.945 21.74
-    layout_paint m1 3.2 17.5 3.4 21.3
-    layout_paint m1 3.2 21.1 5.675 21.3
-    layout_via1 5.575 21.2
     layout_paint m1 3.045 10.57 3.205 15.1
     layout_paint m1 3.045 14.9 5.675 15.1
     layout_via1 5.575 15.0
@@ -139,6 +136,12 @@ proc draw_csa {} {
     layout_paint m2 5.375 20.8 5.775 21.7
     layout_island 5.575 21.5
     layout_paint m6 4.75 19.9 6.4 22.3
+
+    # wire the source gates to VCAS
+    layout_paint m1 3.2 17.45 3.4 20.7
+    layout_via1 3.3 17.6
+    layout_paint m2 3.1 17.5 4.4 17.7
+    layout_paint m2 4.2 8.2 4.4 17.7
 
     # chain the current source from VDD down to VGL
     layout_paint m1 6.1 20.195 6.72 20.78

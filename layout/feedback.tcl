@@ -16,7 +16,6 @@ proc draw_feedback {} {
     set source [magic::gencell_makecell $pmos w 0.15 l 20 botc 0 viagate 0 polycov 90]
     set element [magic::gencell_makecell $nmos w 0.15 l 20 botc 0 viagate 0 polycov 90]
     set follower [magic::gencell_makecell $pmos w 2 l 0.5 nf 4 botc 0 viagate 0]
-    set starter [magic::gencell_makecell $pmos w 0.15 l 1.5 botc 0 viagate 0 polycov 50]
     set filter [magic::gencell_makecell sg13g2::cap_cmim w 6 l 6]
     set bypass [magic::gencell_makecell sg13g2::cap_cmim w 8 l 8]
 
@@ -33,7 +32,6 @@ proc draw_feedback {} {
         $source XSF 12.3 11.72 270 \
         $element XRF 16.0 11.72 270 \
         $follower XFF 14.15 4.3 270 \
-        $starter XUF 14.0 8.0 0 \
         $filter XCLP 3.6 3.6 0 \
         $bypass XDF 10.78 15.0 0]
     for {set index 1} {$index <= 8} {incr index} {
@@ -137,12 +135,11 @@ proc draw_feedback {} {
     layout_via1 1.995 4.3
     layout_paint m2 0 4.2 2.195 4.4
 
-    # wire VBF to tail gate, source gate, follower gate, element and bypass top plate
+    # wire VBF to tail gate, follower gate, element and bypass top plate
     layout_via1 1.995 17.0
     layout_paint m2 1.995 16.9 16.245 17.1
-    layout_via1 12.095 17.0
-    layout_paint m1 12.015 2.75 13.105 2.95
-    layout_paint m1 12.945 2.75 13.105 5.85
+    layout_paint m1 12.945 2.75 13.105 17.1
+    layout_via1 13.025 17.0
     layout_paint m2 15.955 16.9 16.245 22.04
     layout_stack 15.9 17.0
     layout_island 15.9 17.0
@@ -151,6 +148,11 @@ proc draw_feedback {} {
     # wire VBP_FB from the element to its port
     layout_pin VBP_FB [expr {$width - 0.6}] 1.0 $width 1.6
     layout_paint m2 15.955 1.08 $width 1.6
+
+    # wire the source gate to VBP_FB
+    layout_paint m1 16.0 1.65 16.2 2.1
+    layout_paint m1 12.015 1.9 16.2 2.1
+    layout_paint m1 12.015 2.1 12.175 2.8
 
     # widen the element and source pads to the minimum metal area
     foreach x {12.295 15.995} {
@@ -180,14 +182,6 @@ proc draw_feedback {} {
         layout_paint m2 15.2 [expr {$y - 0.1}] 15.8 [expr {$y + 0.1}]
         layout_via1 15.795 $y
     }
-
-    # start VGF from VBF through a diode
-    layout_paint m1 12.945 5.85 13.105 8.0
-    layout_paint m1 15.0 7.795 15.8 8.005
-    layout_paint m1 14.2 7.795 15.12 8.285
-    layout_paint m2 12.93 7.3 13.13 8.05
-    layout_paint m2 14.87 7.3 15.07 8.05
-    layout_paint nwell 12.8 7.3 13.2 8.5
 
     # tie follower drain to VSS
     foreach y {2.54 4.3 6.06} {
