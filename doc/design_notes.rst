@@ -153,6 +153,56 @@ Counter reset driven above its supply
    ramped supply was still near zero. The fixture now releases the reset at
    ``reset_time``, which ``startup`` sets after the ramp.
 
+The column
+----------
+
+The benches that judge start-up, supply steps, neighbours and current hang
+the other 255 pixels of a 14 mm column on the far end of every line, as one
+extracted pixel copied with ``m`` (``benches/column_load.spice``), and run
+each line from the foot through the RC of 14 mm of 0.26 um Metal4
+(4.7 kOhm, and 0.64 pF for the 25 um of each pitch that the drawn pixel's
+own wiring leaves out).
+
+Bias lines too slow for a column
+   With the masters that had only ever driven one pixel, ``startup`` on the
+   loaded column at ss_cold ended its 600 us run with INP and INN 330 to
+   360 mV above VREF and VTH and OUT still moving. VBP_FB (a 30 nA master
+   and 256 filter capacitors), VBN_LP (15 nA and the gates of 2,048 low-pass
+   elements), VBP_PC, VBP_DAC and VBR could not be charged in time. A
+   first set of drivers copied each bench current through an internal
+   mirror into a master k times wider. The mirror's input node then carried
+   the gate of its k-fold output at the bench current (about 3 pF at
+   2.9 nA on VBR), which took 500 us alone. Each loaded line's master is
+   now k copies of the pixel's device fed k times the bench current (k = 32
+   for VBP_FB and VBN_LP, 8 for VBP_PC, 64 for VBP_DAC and VBR), so every
+   pixel still sees its own device's gate voltage.
+
+VREF held up at power-up
+   The 512 inputs of a column, pushed up by the supply ramp, charged VREF
+   through their elements faster than the replica's 2.9 nA could hold it
+   near ground, so the hold gave the elements no strength. A pull-down
+   (XMHD) now holds VREF at ground until the hold ends. After the hold the
+   same inputs draw their charge from VREF, which one copy of ib_br took
+   milliseconds to give, so the replica follower is 64 times one pixel's
+   share. Its drain first stayed open during the hold and was switched to
+   VDD at the release, which kicked VBR up by 28 mV through the follower's
+   gate and left VREF and the inputs high. The drain now stays on VDD and
+   the pull-down works against the follower.
+
+Hold timed from a loaded line
+   The hold's timer mirrored VBP_DAC, which carries about 50 pF in a column,
+   so it would run for milliseconds. It is now timed by a master of its own
+   (``ib_hold``, 3 nA), which nothing in the column loads.
+
+Rail widths and the far pixel's drop
+   256 pixels draw about 1.25 mA through each rail. The tile's VDD and VSS
+   rails are planned on TopMetal2, 12 um wide each beside the 19 um bump
+   landing (11 mOhm a square, 12.8 Ohm over 14 mm). A uniform load drops
+   I R / 2 = 8.0 mV to the far pixel on each rail, so its VDD sits 8 mV low
+   and its VSS 8 mV high against the foot, where the bias lines are made.
+   The far-pixel rows run with 10 mV (``rail_drop``), which covers a column
+   current up to 1.56 mA.
+
 Precomparator and trim DAC
 --------------------------
 
@@ -263,6 +313,28 @@ Walk less sensitive to X than expected
    the walk is 19.0, 20.6 and 20.8 ns at tt, ss_cold and ff_hot on the
    schematic. The drawn comparator extracts 1.2 fF on X, 3.5 fF on D1 and
    1.3 fF on Y.
+
+Second stage switched above the mirror's balance
+   The 0.3u/0.2u common-source device had a higher threshold than the
+   1.5 um mirror, so it switched 94 to 158 mV of X above D1
+   (``comparator_block``, ``x_over_d1_mv``). It is now 0.4u/0.5u over a
+   0.2 uA load, half the mirror device's width at half its balance current,
+   which at 0.5 um carries the same current per width as the 1.5 um mirror.
+   It switches within 30 mV of D1, and within 1.04 mV of input of the
+   balance at tt, ss_cold, ff_hot and ss, 1.14 V, 85 C (commit 9a38338). A
+   0.4u/1.5u copy tracked better, but its gate on X cost 1.6 ns of walk at
+   ss, 1.14 V, 85 C.
+
+Walk at ss, 85 C and 1.14 V set before the comparator
+   Moving the trip from 150 mV above D1 to D1 at equal current left the walk
+   at ss, 1.14 V, 85 C unchanged, because the 1 ke- threshold search
+   retunes dVTH and cancels the shift. A replica-biased second stage was
+   slower, since its small current at balance needed about 100 mV of X to
+   pull Y down. There the precomparator's output after 1.5 ke- still rises
+   50 ns after the injection, and even a 4 uA tail left 25.1 ns in a
+   scratch run. The tail is now 0.8 uA, which took the walk there from 29.5
+   to 27.7 ns on the drawn pixel before the preamplifier's bias was mended
+   (``walk --corner ss_cold --at temp=85``, commit 9a38338).
 
 Counter flip-flops in the wrong state
    In ``function`` the kit flip-flops of the ripple counter toggled within
