@@ -13,7 +13,7 @@
 * bias currents from the column, ramped with the supplies. Lines with a
 * driver get k times the master current of one pixel's device.
 .param ib_csa=4u ib_cas=2u ib_fb=30n ib_lp=15n ib_fbk=4u
-.param ib_pc=0.1u ib_cmp=0.5u ib_dac=12n ib_br=2.9n ib_hold=3n
+.param ib_pc=0.1u ib_cmp=0.5u ib_dac=12n ib_br=5n ib_hold=2.5n
 .param k_fb=32 k_lp=32 k_pc=8 k_dac=64 k_br=64
 
 * Supplies, the pixel apart so that its current can be read. The pixel's

@@ -68,8 +68,8 @@ XMRE VDD VBR VREF VSS sg13_lv_nmos w=960u l=5u ng=6400 ad=182.4p as=182.43p pd=1
 
 * Power-up hold. The elements recover from a positive step at only UT/tau,
 * about 0.6 mV/us, so OUT and VFBK must settle while they are still strong.
-* Until XMTS (3 nA) has charged 0.29 pF to the inverter threshold, about
-* 60 us after the supply, XMHD holds VREF at ground against the replica,
+* Until XMTS (2.5 nA) has charged 0.29 pF to the inverter threshold, about
+* 70 us after the supply, XMHD holds VREF at ground against the replica,
 * VBR - VREF is over 0.1 V and the elements are 30 times stronger. VREF
 * then rises and the inputs follow it from below, which is their fast
 * direction. The replica's drain stays on VDD, because switching it kicked

@@ -192,7 +192,7 @@ VREF held up at power-up
 Hold timed from a loaded line
    The hold's timer mirrored VBP_DAC, which carries about 50 pF in a column,
    so it would run for milliseconds. It is now timed by a master of its own
-   (``ib_hold``, 3 nA), which nothing in the column loads.
+   (``ib_hold``, 2.5 nA), which nothing in the column loads.
 
 Rail widths and the far pixel's drop
    256 pixels draw about 1.25 mA through each rail. The tile's VDD and VSS
