@@ -46,5 +46,4 @@ XDF VBF VDD cap_cmim w=14u l=14u
 * replica could not slew a local cap, which held the low pass off for
 * 100 us after power-up at ff_hot, and its noise is filtered by the low
 * pass itself.
-XDK VSS VFBK VSS VSS sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends feedback

@@ -7,9 +7,9 @@
 XCINJ INJ IN cap_cmim w=1.8u l=1.8u
 
 * signal chain
-XCSA IN OUT VBP_CSA VCAS VDD VSS csa
-XFB IN OUT VFBK VBP_FB VBN_LP VDD VSS feedback
-XPC OUT VFBK VREF VTH VBR VBP_PC OUTP OUTN VDD VSS precomp
+XCSA IN OUT VBP_CSA CAS VDD VSS csa
+XFB IN OUT BASE VBP_FB VBN_LP VDD VSS feedback
+XPC OUT VFBK VREF VTH VBR VCAS VBP_PC VBP_DAC BASE CAS OUTP OUTN VDD VSS precomp
 XDAC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBP_DAC OUTP OUTN VDD VSS trim_dac
 XCMP OUTP OUTN VBP_CMP HIT VDD VSS comparator
 

@@ -1,13 +1,13 @@
 * Precomparator
 
-.subckt precomp OUT VFBK VREF VTH VBR VBP_PC OUTP OUTN VDD VSS
+.subckt precomp OUT VFBK VREF VTH VBR VCAS VBP_PC VBP_DAC BASE CAS OUTP OUTN VDD VSS
 
 * Coupling capacitors, 29.7 fF each, bottom plates on the driven side. At
 * 20 fF the pair's gate and the tail's pull on INN through it left only half
 * of the OUT step across the pair, and every offset is referred back through
 * that loss. 30 fF leaves 0.62.
 XCCP INP OUT cap_cmim w=4.4u l=4.4u
-XCCN INN VFBK cap_cmim w=4.4u l=4.4u
+XCCN INN BASE cap_cmim w=4.4u l=4.4u
 
 * Input bias elements. Each matches one finger of the replica in pixel_bias,
 * so it carries 1/100 of ib_br forward and its resistance is about
@@ -15,9 +15,9 @@ XCCN INN VFBK cap_cmim w=4.4u l=4.4u
 * keeps the undershoot after a large hit small. INN's element sits dVTH
 * lower in VGS, so it gets two to settle at least as fast as INP's near a
 * 1 ke- threshold.
-XRP INP VBR VREF VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XRN1 INN VBR VTH VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XRN2 INN VBR VTH VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRP INP VBR REF VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRN1 INN VBR TH VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRN2 INN VBR TH VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * tail, 7 times the 1u/2u master, 0.7 uA
 XMT TAIL VBP_PC VDD VDD sg13_lv_pmos w=7u l=2u ad=2.38p as=2.38p pd=14.68u ps=14.68u
@@ -38,4 +38,36 @@ XLN OUTN OUTN VSS VSS sg13_lv_nmos w=0.15u l=6.3u ad=0.051p as=0.051p pd=0.98u p
 
 * tail line to the pixel's VDD
 XDP VDD VBP_PC VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* Filter VREF and VTH to the pixel's own VSS. The elements run near
+* threshold from the column's VCAS, so a 10 mV difference of source level
+* changes them by under 8% at every corner, and their few MOhm turn the
+* pair's gate leakage (up to 4.5 pA at ff_hot) into under 0.05 mV on either
+* line. An element biased by VBR filtered for microseconds but left 1.6 to
+* 5 mV across it, unequal on the two lines.
+XFR REF VCAS VREF VSS sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XFT TH VCAS VTH VSS sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCR REF VSS cap_cmim w=4u l=4u
+XCT TH VSS cap_cmim w=4u l=4u
+
+* Bias the baseline element one diode drop above VFBK. The diode carries
+* 0.25 nA from the DAC's line into VFBK, 64 nA in a column of 256 (7 mV
+* on the baseline master), and the element twice its width carries 0.5 nA
+* at zero drop, about 50 MOhm. No column line sits a tracked gate drop above
+* VFBK, whose poly resistor does not follow the MOS threshold.
+XBI1 GB VBP_DAC BI VDD sg13_lv_pmos w=0.15u l=12u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XBI2 BI VBP_DAC VDD VDD sg13_lv_pmos w=0.15u l=12u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XBD GB GB VFBK VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XFB BASE GB VFBK VSS sg13_lv_nmos w=0.3u l=5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* Hold the baseline with about 100 fF, so that the feedback pair's tail
+* moves it little during a hit.
+XCB BASE VSS cap_cmim w=8u l=8u
+
+* Filter the cascode gate to VSS, so that a step of VSS leaves the input
+* device's drain with its source. With VCAS held, the overlap charge of
+* the input device fired HIT on a 10 mV step. The PMOS in its own well
+* sits 0.25 to 0.43 V above VREF, about 6 to 10 MOhm at every corner.
+XFC CAS VREF VCAS VCAS sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCC CAS VSS cap_cmim w=5u l=5u
 .ends precomp
