@@ -6,6 +6,14 @@
 * test charge, 5.1 fF at typical so 20 ke- needs 0.63 V
 XCINJ INJ IN cap_cmim w=1.8u l=1.8u
 
+* Hold the filtered cascode gate and baseline to VSS. The cascode gate
+* follows the drain through the cascode's overlap: with 45 fF on it the
+* 1 ke- peak at OUT fell 9%, with another 140 fF 3%. The baseline rises
+* with the feedback pair's tail in a hit, and 0.23 pF more keeps INN's
+* share of that under 2% of the signal.
+XCCAS VSS CAS cap_cmim w=18.6u l=4.8u
+XCBASE VSS BASE cap_cmim w=31.6u l=4.8u
+
 * signal chain
 XCSA IN OUT VBP_CSA CAS VDD VSS csa
 XFB IN OUT BASE VBP_FB VBN_LP VDD VSS feedback

@@ -29,7 +29,6 @@ proc draw_feedback {} {
         $mirror XMD 4.1 6.72 270 \
         $tail   XMT 2.2 15.87 270 \
         $series XRF 12.3 11.72 270 \
-        $decap  XDK 14.6 4.0 0 \
         $filter XCLP 3.6 3.6 0 \
         $bypass XDF 7.6 15.3 0]
     for {set index 1} {$index <= 8} {incr index} {

@@ -63,6 +63,8 @@ foreach block {csa feedback precomp trim_dac comparator} {
     draw_$block
 }
 set cinj [magic::gencell_makecell sg13g2::cap_cmim w 1.8 l 1.8 wmin 1.14 lmin 1.14]
+set cascode_cap [magic::gencell_makecell sg13g2::cap_cmim w 18.6 l 4.8]
+set baseline_cap [magic::gencell_makecell sg13g2::cap_cmim w 31.6 l 4.8]
 
 cellname create pixel
 load pixel
@@ -130,17 +132,17 @@ pixel_label OUT m3 15.0 6.5 16.0 6.8
 # Run every column line the full height on Metal4 and join it to its pin
 # through Metal3: name, x, pin instance, pin x and y in its own um
 foreach {name x instance pin_x pin_y} {
-    VCAS 8.9 XCSA 9.6 8.3
+    VCAS 8.9 XPC 0.3 9.2
     VBP_CSA 9.6 XCSA 9.6 1.0
     VBP_DAC 23.47 XDAC 3.39 0.3
-    VREF 24.1 XPC 0.3 12.9
+    VREF 24.1 XPC 0.3 10.3
     VBR 24.7 XPC 0.3 13.9
     VBP_PC 25.3 XPC 0.3 14.8
     VBP_FB 26.68 XFB 16.48 1.3
     VBN_LP 27.2 XFB 16.3 11.0
-    VFBK 40.75 XPC 14.8 6.7
+    VFBK 40.75 XPC 13.65 20.75
     VBP_CMP 47.3 XCMP 0.3 5.8
-    VTH 47.9 XPC 14.8 12.9
+    VTH 47.9 XPC 14.8 22.0
 } {
     lassign [pixel_at $instance $pin_x $pin_y] px py
     pixel_vline $x 0 $height
@@ -155,13 +157,42 @@ foreach {name x instance pin_x pin_y} {
     set port($name) [list m4 [expr {$x - $half}] 0 [expr {$x + $half}] 0.5]
 }
 
-# Join the feedback's VFBK to its column line above the precomp, away
-# from OUT
+# Join the feedback's VFBK to the precomp's filtered baseline, away from OUT
 pixel_via 10.5 4.3 {via2 via3}
-pixel_vline 10.5 4.3 20.0
-pixel_via 10.5 20.0 via3
-pixel_hline 10.5 40.75 20.0
-pixel_via 40.75 20.0 via3
+pixel_vline 10.5 4.3 20.75
+pixel_via 10.5 20.75 via3
+lassign [pixel_at XPC 0.3 20.75] x y
+pixel_hline 10.5 $x $y
+pixel_via $x $y via2
+
+# Bring the filtered cascode gate from the precomp to the csa, and the DAC
+# line to the precomp's baseline bias
+lassign [pixel_at XPC 0.3 8.3] x y
+lassign [pixel_at XCSA 9.6 8.3] px py
+pixel_via $x $y via2
+pixel_hline 8.3 $x $y
+pixel_via $px $py via2
+lassign [pixel_at XPC 0.3 18.555] x y
+pixel_via $x $y via2
+pixel_hline 23.47 $x $y
+pixel_via 23.47 $y via3
+
+# Hold CAS and BASE to VSS with the capacitors above the csa, the
+# feedback and the DAC. The cascode gate follows the drain through the
+# cascode's overlap unless its node is this stiff, and the baseline takes
+# a kick from the feedback pair's tail in every hit.
+foreach {instance cell x} [list XCCAS $cascode_cap 10.1 XCBASE $baseline_cap 36.8] {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um 27.0um
+    identify $instance
+}
+pixel_via 8.3 8.3 via3
+pixel_vline 8.3 8.3 24.6
+pixel_square m4 8.3 24.6 0.4
+pixel_square via4 8.3 24.6 0.2
+pixel_box m5 34.8 23.4 35.2 24.3
+pixel_box m6 1.0 24.2 52.6 29.8
+pixel_box m6 28.4 23.4 42.1 24.2
 
 # Bring OUTN down from the DAC on Metal4 over the gap, then to the
 # precomp and the comparator in Metal2

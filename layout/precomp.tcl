@@ -2,9 +2,28 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
+# Metal4 riser along y at x
+proc precomp_riser {x y1 y2} {
+    layout_paint m4 [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
+}
+
+# Stack the given vias at x y, each with its pads
+proc precomp_via {x y vias} {
+    set below {via1 m1 via2 m2 via3 m3 via4 m4}
+    set above {via1 m2 via2 m3 via3 m4 via4 m5}
+    foreach via $vias {
+        set lower [dict get $below $via]
+        set upper [dict get $above $via]
+        set half [expr {$lower eq "m1" ? 0.18 : 0.2}]
+        layout_paint $lower [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        layout_paint $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        layout_paint $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
 proc draw_precomp {} {
     set width 15.1
-    set height 17.6
+    set height 23.6
 
     # generate devices
     set nmos sg13g2::sg13_lv_nmos
@@ -19,6 +38,12 @@ proc draw_precomp {} {
     set load [magic::gencell_makecell $nmos w 0.15 l 6.3 botc 0 viagate 0 polycov 90]
     set element [magic::gencell_makecell $nmos w 0.15 l 5 botc 0 viagate 0 polycov 90]
     set coupling [magic::gencell_makecell sg13g2::cap_cmim w 4.4 l 4.4]
+    set source [magic::gencell_makecell $pmos w 0.15 l 12 botc 0 viasrc 0 viadrn 0 viagate 0 polycov 90]
+    set cascode [magic::gencell_makecell $pmos w 0.3 l 2 botc 0 viagate 0 polycov 90]
+    set filter [magic::gencell_makecell $nmos w 0.15 l 5 botc 0 viasrc 0 viadrn 0 viagate 0 polycov 90]
+    set baseline [magic::gencell_makecell sg13g2::cap_cmim w 6.3 l 8.8]
+    set reference [magic::gencell_makecell sg13g2::cap_cmim w 4.4 l 4.4]
+    set hold [magic::gencell_makecell sg13g2::cap_cmim w 4.4 l 3.2]
 
     cellname create precomp
     load precomp
@@ -36,7 +61,17 @@ proc draw_precomp {} {
         $dummy    XDUM1 3.45 8.395 0 \
         $dummy    XDUM2 11.45 8.395 0 \
         $tail     XMT 7.45 11.7 0 \
-        $decap    XDP 7.45 15.3 0] {
+        $decap    XDP 7.45 15.3 0 \
+        $source   XBI 8.0 18.35 0 \
+        $cascode  XFC 2.2 19.6 0 \
+        $filter   XFB 3.0 20.85 0 \
+        $filter   XBD 12.0 20.85 0 \
+        $filter   XFR 3.0 22.45 0 \
+        $filter   XFT 12.0 22.45 0 \
+        $baseline XCB 11.3 12.2 0 \
+        $reference XCR 3.4 10.0 0 \
+        $hold     XCC 3.4 15.4 0 \
+        $reference XCT 11.8 20.6 0] {
         layout_place $cell $name $x $y $orient
     }
 
@@ -48,13 +83,13 @@ proc draw_precomp {} {
     layout_pin VSS 0 0 $width 0.6
 
     # tie wells to VDD rail
-    layout_paint nwell 2.3 7.49 12.6 $height
-    layout_paint nwell 0.16 13.6 14.74 $height
+    layout_paint nwell 2.3 7.49 12.6 17.6
+    layout_paint nwell 0.16 13.6 14.74 20.2
     layout_paint nsd 0.4 16.8 14.5 17.16
     layout_paint nsc 0.5 16.87 14.4 17.09
     layout_paint m1 0.4 16.8 14.5 17.16
     layout_paint via1 0.5 16.88 14.4 17.08
-    layout_pin VDD 0 16.85 $width $height
+    layout_pin VDD 0 16.85 $width 17.6
 
     # tie load sources to VSS and make them diodes
     layout_paint m1 6.28 0.3 6.58 2.86
@@ -138,15 +173,17 @@ proc draw_precomp {} {
     layout_paint m2 0 6.5 2.2 6.9
     layout_pin OUT 0 6.4 0.6 7.0
     layout_paint m5 12.7 6.2 13.1 6.9
-    layout_stack 12.9 6.7
-    layout_paint m2 12.7 6.5 $width 6.9
-    layout_pin VFBK [expr {$width - 0.6}] 6.4 $width 7.0
 
-    # wire VREF and VTH to the element sources
-    layout_paint m2 0 12.79 1.985 12.99
-    layout_pin VREF 0 12.6 0.6 13.2
-    layout_paint m2 12.915 12.79 $width 12.99
-    layout_pin VTH [expr {$width - 0.6}] 12.6 $width 13.2
+    # wire REF and TH from the element sources to their risers
+    layout_paint m2 1.6 12.79 4.5 12.99
+    precomp_riser 4.3 12.4 22.0
+    precomp_via 4.3 12.89 {via2 via3}
+    precomp_via 4.3 12.4 via4
+    layout_paint m4 4.1 12.2 4.5 13.09
+    layout_paint m2 12.915 12.79 14.1 12.99
+    precomp_riser 13.1 12.89 18.2
+    precomp_via 13.1 12.89 {via2 via3}
+    precomp_via 13.1 18.2 via4
 
     # wire VBR to the element gates
     layout_paint m1 0.7 11.5 1.615 11.75
@@ -180,4 +217,90 @@ proc draw_precomp {} {
         layout_paint m1 $x 8.73 [expr {$x + 0.26}] 9.1
         layout_paint m1 [expr {$x + 1.38}] 8.73 [expr {$x + 1.64}] 9.1
     }
+    # join the baseline plates of Cc and the baseline capacitor
+    layout_paint m5 7.95 6.2 13.55 7.3
+
+    # bring CAS, VCAS and VREF in at the left edge and up to the filters
+    layout_paint m2 0 8.2 3.6 8.4
+    layout_pin CAS 0 8.1 0.6 8.5
+    precomp_via 3.4 8.3 {via2 via3}
+    precomp_riser 3.4 8.3 19.505
+    precomp_via 3.4 15.0 via4
+    precomp_via 3.39 19.505 {via2 via3}
+    layout_paint m1 0.86 19.2 1.16 19.61
+    layout_paint m1 3.24 19.2 3.54 19.61
+    layout_paint m2 0 9.0 1.2 9.4
+    layout_pin VCAS 0 9.0 0.6 9.4
+    precomp_via 1.0 9.2 {via2 via3}
+    precomp_riser 1.0 9.2 22.655
+    precomp_via 1.01 19.505 {via2 via3}
+    layout_paint m2 0 10.2 2.4 10.4
+    layout_pin VREF 0 10.1 0.6 10.5
+    precomp_via 2.2 10.3 {via2 via3}
+    precomp_riser 2.2 10.3 22.0
+    precomp_via 2.2 19.875 {via1 via2 via3}
+
+    # tie the top substrate strip to VSS through a riser from the bottom rail
+    layout_paint psd 0.08 23.12 [expr {$width - 0.08}] 23.48
+    layout_paint psc 0.15 23.2 [expr {$width - 0.15}] 23.4
+    layout_paint m1 0.08 23.12 [expr {$width - 0.08}] 23.48
+    precomp_via 7.0 23.3 {via1 via2 via3}
+    precomp_riser 7.0 0.3 23.3
+    precomp_via 7.0 0.3 {via2 via3}
+
+    # Tie the capacitors' top plates to VSS over the upper half. The plane
+    # keeps 1.64 um from the feedback's TopMetal1 beside it.
+    layout_paint m6 1.3 7.2 15.0 23.5
+    layout_paint m5 6.55 22.15 7.45 23.05
+    layout_island 7.0 22.6
+    precomp_via 7.0 22.6 via4
+
+    # wire the DAC current source: VDD, VBP_DAC on its gate, GB on its drain
+    layout_paint m1 1.65 16.8 1.91 18.33
+    precomp_via 2.8 18.555 via1
+    layout_paint m2 0 18.455 3.0 18.655
+    layout_pin VBP_DAC 0 18.355 0.6 18.755
+    layout_paint m1 14.09 18.17 14.35 20.5
+    layout_paint m1 14.09 20.3 14.85 20.5
+    layout_paint m1 14.59 20.3 14.85 21.135
+
+    # make XBD a diode and tie both gates to GB
+    layout_paint m1 14.2 20.975 14.85 21.135
+    layout_paint m1 4.9 21.0 5.2 21.6
+    layout_paint m1 4.9 21.35 14.2 21.6
+    layout_paint m1 13.9 21.0 14.2 21.6
+
+    # join VFBK between the diode and the element, pin under the column line
+    layout_paint m1 5.59 20.67 9.41 20.83
+    precomp_via 7.5 20.75 via1
+    layout_paint m2 7.5 20.65 13.85 20.85
+    layout_pin VFBK 13.45 20.55 13.85 20.95
+
+    # bring BASE out at the left edge and to the baseline plate on Metal5
+    precomp_via 0.28 20.75 via1
+    layout_paint m2 0 20.65 1.8 20.85
+    layout_pin BASE 0 20.55 0.6 20.95
+    precomp_via 1.6 20.75 {via2 via3 via4}
+    layout_paint m5 1.4 20.55 8.1 20.95
+    layout_paint m5 7.7 17.0 8.1 $height
+
+    # wire VREF and REF to the reference filter
+    layout_paint m1 0.15 21.9 0.41 22.43
+    layout_paint m1 0.15 21.9 2.38 22.1
+    precomp_via 2.2 22.0 {via1 via2 via3}
+    layout_paint m1 4.12 21.82 5.85 22.18
+    layout_paint m1 5.59 21.82 5.85 22.43
+    precomp_via 4.3 22.0 {via1 via2 via3}
+
+    # wire TH to its capacitor plate, and VTH out at the right edge
+    layout_paint m1 9.15 21.82 9.41 22.43
+    precomp_via 9.28 22.0 {via1 via2 via3 via4}
+    layout_paint m1 14.59 21.82 14.85 22.43
+    precomp_via 14.72 22.0 via1
+    layout_pin VTH 14.5 21.8 $width 22.2
+
+    # put VCAS on both filter gates
+    precomp_via 1.0 22.655 {via1 via2 via3}
+    layout_paint m2 1.0 22.555 12.0 22.755
+    precomp_via 12.0 22.655 via1
 }
