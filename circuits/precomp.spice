@@ -39,34 +39,32 @@ XLN OUTN OUTN VSS VSS sg13_lv_nmos w=0.15u l=6.3u ad=0.051p as=0.051p pd=0.98u p
 * tail line to the pixel's VDD
 XDP VDD VBP_PC VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* Filter VREF and VTH to the pixel's own VSS. The elements run near
-* threshold from the column's VCAS, so a 10 mV difference of source level
-* changes them by under 8% at every corner, and their few MOhm turn the
-* pair's gate leakage (up to 4.5 pA at ff_hot) into under 0.05 mV on either
-* line. An element biased by VBR filtered for microseconds but left 1.6 to
-* 5 mV across it, unequal on the two lines.
+* Filter VREF and VTH to the pixel's own VSS. The inputs' own elements
+* already filter the lines for 20 to 60 us, so these only need to take the
+* step's edge. The elements run near threshold from the column's VCAS, at
+* 0.6 to 0.9 MOhm over the corners, so the pair's gate leakage (up to
+* 4.5 pA at ff_hot) drops microvolts across them, equal on both lines.
+* Elements on VBR would reach 1 GOhm and drop millivolts, unequally.
 XFR REF VCAS VREF VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XFT TH VCAS VTH VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XCR VSS REF cap_cmim w=4.4u l=4.4u
 XCT VSS TH cap_cmim w=4.4u l=4.4u
 
-* Bias the baseline element one diode drop above VFBK. The diode carries
-* 0.25 nA from the DAC's line into VFBK, 64 nA in a column of 256 (7 mV
-* on the baseline master), and the element twice its width carries 0.5 nA
-* at zero drop, about 50 MOhm. No column line sits a tracked gate drop above
-* VFBK, whose poly resistor does not follow the MOS threshold.
+* Bias the baseline element one diode drop above VFBK, since no column
+* line sits a tracked gate drop above VFBK's poly resistor. The diode
+* carries 0.28 to 0.67 nA from the DAC's line into VFBK (73 to 170 nA in a
+* column of 256, 8 to 16 mV on the baseline master). The element matches
+* it, about 40 to 70 MOhm at zero drop.
 XBI GB VBP_DAC VDD VDD sg13_lv_pmos w=0.15u l=12u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XBD GB GB VFBK VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XFB BASE GB VFBK VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* Hold the baseline with about 100 fF, so that the feedback pair's tail
-* moves it little during a hit.
+* baseline capacitor, 86 fF beside the 0.23 pF above the DAC
 XCB VSS BASE cap_cmim w=6.3u l=8.8u
 
-* Filter the cascode gate to VSS, so that a step of VSS leaves the input
-* device's drain with its source. With VCAS held, the overlap charge of
-* the input device fired HIT on a 10 mV step. The PMOS in its own well
-* sits 0.25 to 0.43 V above VREF, about 6 to 10 MOhm at every corner.
+* Filter the cascode gate to VSS, so that a step of VSS moves the input
+* device's drain with its source. The PMOS sits 0.25 to 0.43 V above VREF
+* in the VDD well, 14 to 46 MOhm over the corners and crossings.
 XFC CAS VREF VCAS VDD sg13_lv_pmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCC VSS CAS cap_cmim w=4.4u l=3.2u
 .ends precomp
