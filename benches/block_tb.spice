@@ -10,7 +10,7 @@
 + c_out=4f c_vfbk=5f c_outp=2f c_outn=2f c_hit=3f
 RDRV INJ OUT 20k
 RIN IN VSS 1meg
-XPC OUT VFBK VREF VTH VBR VBP_PC OUTP OUTN VDD VSS precomp
+XPC OUT VFBK VREF VTH VBR VCAS VBP_PC VBP_DAC BASE CAS OUTP OUTN VDD VSS precomp
 XDAC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBP_DAC OUTP OUTN VDD VSS trim_dac
 XCMP OUTP OUTN VBP_CMP HIT VDD VSS comparator
 XWOUT OUT VSS cparasitic c={c_out}
@@ -29,7 +29,7 @@ XWHIT HIT VSS cparasitic c={c_hit}
 + c_out=4f c_vfbk=5f c_outp=2f c_outn=2f c_hit=3f
 RDRV INJ OUT 20k
 RIN IN VSS 1meg
-XPC OUT VFBK VREF VTH VBR VBP_PC OUTP OUTN VDD VSS precomp
+XPC OUT VFBK VREF VTH VBR VCAS VBP_PC VBP_DAC BASE CAS OUTP OUTN VDD VSS precomp
 XDAC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBP_DAC OUTP OUTN VDD VSS trim_dac
 VOD CMPP OUTN PWL(0 {vtrip-vunder-vsweep} 0.3u {vtrip-vunder-vsweep} {0.3u+tramp} {vtrip-vunder+vsweep}
 + {0.5u+tramp} {vtrip-vunder+vsweep} {0.501u+tramp} {vtrip+vod})

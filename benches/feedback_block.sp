@@ -2,9 +2,9 @@ Krummenacher feedback block
 .include benches/column_tb.spice
 
 * place the csa and feedback with a precomparator and wire loads on OUT
-XCSAB inb outb vbp_csa vcas vddp 0 csa
-XFBB fbin outb vfbk vbp_fb vbn_lp vddp 0 feedback
-XPCB outb vfbk vref vth vbr vbp_pc outpb outnb vddp 0 precomp
+XCSAB inb outb vbp_csa casb vddp 0 csa
+XFBB fbin outb baseb vbp_fb vbn_lp vddp 0 feedback
+XPCB outb vfbk vref vth vbr vcas vbp_pc vbp_dac baseb casb outpb outnb vddp 0 precomp
 XWINB inb 0 cparasitic c=3f
 XWOUTB outb 0 cparasitic c=4f
 XCINJB injb inb cap_cmim w=1.8u l=1.8u

@@ -6,14 +6,6 @@
 * test charge, 5.1 fF at typical so 20 ke- needs 0.63 V
 XCINJ INJ IN cap_cmim w=1.8u l=1.8u
 
-* Hold the filtered cascode gate and baseline to VSS. The cascode gate
-* follows the drain through the cascode's overlap: with 45 fF on it the
-* 1 ke- peak at OUT fell 9%, with 0.14 pF more 3%. The baseline rises with
-* the feedback pair's tail in a hit, 1.5 mV at 1 ke- with 0.1 pF and
-* 0.5 mV with 0.23 pF more.
-XCCAS VSS CAS cap_cmim w=18.6u l=4.8u
-XCBASE VSS BASE cap_cmim w=31.6u l=4.8u
-
 * signal chain
 XCSA IN OUT VBP_CSA CAS VDD VSS csa
 XFB IN OUT BASE VBP_FB VBN_LP VDD VSS feedback

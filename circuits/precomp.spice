@@ -59,12 +59,21 @@ XBI GB VBP_DAC VDD VDD sg13_lv_pmos w=0.15u l=12u ad=0.051p as=0.051p pd=0.98u p
 XBD GB GB VFBK VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XFB BASE GB VFBK VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* baseline capacitor, 86 fF beside the 0.23 pF above the DAC
+* Hold the baseline to VSS with 86 fF here and 0.23 pF drawn above the
+* DAC. The baseline rises with the feedback pair's tail in a hit, 1.5 mV at
+* 1 ke- with the first alone and 0.5 mV with both.
 XCB VSS BASE cap_cmim w=6.3u l=8.8u
+XCBT VSS BASE cap_cmim w=31.6u l=4.8u
 
 * Filter the cascode gate to VSS, so that a step of VSS moves the input
 * device's drain with its source. The PMOS sits 0.25 to 0.43 V above VREF
 * in the VDD well, 14 to 46 MOhm over the corners and crossings.
 XFC CAS VREF VCAS VDD sg13_lv_pmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* Hold the cascode gate to VSS with 21 fF here and 0.14 pF drawn above the
+* csa. The gate follows the drain through the cascode's overlap unless its
+* node is this stiff: with 45 fF in all the 1 ke- peak at OUT fell 9%, with
+* the large capacitor 3%.
 XCC VSS CAS cap_cmim w=4.4u l=3.2u
+XCCT VSS CAS cap_cmim w=18.6u l=4.8u
 .ends precomp

@@ -181,7 +181,7 @@ pixel_via 23.47 $y via3
 # feedback and the DAC. The cascode gate follows the drain through the
 # cascode's overlap unless its node is this stiff, and the baseline takes
 # a kick from the feedback pair's tail in every hit.
-foreach {instance cell x} [list XCCAS $cascode_cap 10.1 XCBASE $baseline_cap 36.8] {
+foreach {instance cell x} [list XCCT $cascode_cap 10.1 XCBT $baseline_cap 36.8] {
     box values 0 0 0 0
     getcell $cell child 0 0 parent ${x}um 27.0um
     identify $instance

@@ -82,9 +82,9 @@ class Loads:
 
 
 PREAMPLIFIER = [
-    "XCSA in out vbp_csa vcas vddp 0 csa",
-    "XFB in out vfbk vbp_fb vbn_lp vddp 0 feedback",
-    "XPC out vfbk vref vth vbr vbp_pc outp outn vddp 0 precomp",
+    "XCSA in out vbp_csa cas vddp 0 csa",
+    "XFB in out base vbp_fb vbn_lp vddp 0 feedback",
+    "XPC out vfbk vref vth vbr vcas vbp_pc vbp_dac base cas outp outn vddp 0 precomp",
     "CDET in 0 {cdet}",
     "XCI inj in cap_cmim w={cinj_w*1e-6} l={cinj_l*1e-6}",
     "CWF in out {c_feedback}",
