@@ -15,9 +15,12 @@ XCCN INN BASE cap_cmim w=4.4u l=4.4u
 * keeps the undershoot after a large hit small. INN's element sits dVTH
 * lower in VGS, so it gets two to settle at least as fast as INP's near a
 * 1 ke- threshold.
-XRP INP VBR REF VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XRN1 INN VBR TH VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XRN2 INN VBR TH VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* The elements also filter VREF and VTH to the pixel's VSS, so the lines
+* get no filter of their own: a capacitor on them in every pixel would load
+* the column's 2.9 nA VREF master.
+XRP INP VBR VREF VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRN1 INN VBR VTH VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XRN2 INN VBR VTH VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * tail, 7 times the 1u/2u master, 0.7 uA
 XMT TAIL VBP_PC VDD VDD sg13_lv_pmos w=7u l=2u ad=2.38p as=2.38p pd=14.68u ps=14.68u
@@ -39,17 +42,6 @@ XLN OUTN OUTN VSS VSS sg13_lv_nmos w=0.15u l=6.3u ad=0.051p as=0.051p pd=0.98u p
 * tail line to the pixel's VDD
 XDP VDD VBP_PC VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* Filter VREF and VTH to the pixel's own VSS. The inputs' own elements
-* already filter the lines for 20 to 60 us, so these only need to take the
-* step's edge. The elements run near threshold from the column's VCAS, at
-* 0.6 to 0.9 MOhm over the corners, so the pair's gate leakage (up to
-* 4.5 pA at ff_hot) drops microvolts across them, equal on both lines.
-* Elements on VBR would reach 1 GOhm and drop millivolts, unequally.
-XFR REF VCAS VREF VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XFT TH VCAS VTH VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCR VSS REF cap_cmim w=4.4u l=4.4u
-XCT VSS TH cap_cmim w=4.4u l=4.4u
-
 * Bias the baseline element one diode drop above VFBK, since no column
 * line sits a tracked gate drop above VFBK's poly resistor. The diode
 * carries 0.28 to 0.67 nA from the DAC's line into VFBK (73 to 170 nA in a
@@ -70,10 +62,10 @@ XCBT VSS BASE cap_cmim w=31.6u l=4.8u
 * in the VDD well, 14 to 46 MOhm over the corners and crossings.
 XFC CAS VREF VCAS VDD sg13_lv_pmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* Hold the cascode gate to VSS with 21 fF here and 0.14 pF drawn above the
+* Hold the cascode gate to VSS with 61 fF here and 0.14 pF drawn above the
 * csa. The gate follows the drain through the cascode's overlap unless its
 * node is this stiff: with 45 fF in all the 1 ke- peak at OUT fell 9%, with
-* the large capacitor 3%.
-XCC VSS CAS cap_cmim w=4.4u l=3.2u
+* 0.14 pF more 3%.
+XCC VSS CAS cap_cmim w=4.4u l=9.2u
 XCCT VSS CAS cap_cmim w=18.6u l=4.8u
 .ends precomp

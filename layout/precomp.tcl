@@ -42,8 +42,7 @@ proc draw_precomp {} {
     set cascode [magic::gencell_makecell $pmos w 0.3 l 2 botc 0 viagate 0 polycov 90]
     set filter [magic::gencell_makecell $nmos w 0.15 l 5 botc 0 viasrc 0 viadrn 0 viagate 0 polycov 90]
     set baseline [magic::gencell_makecell sg13g2::cap_cmim w 6.3 l 8.8]
-    set reference [magic::gencell_makecell sg13g2::cap_cmim w 4.4 l 4.4]
-    set hold [magic::gencell_makecell sg13g2::cap_cmim w 4.4 l 3.2]
+    set hold [magic::gencell_makecell sg13g2::cap_cmim w 4.4 l 9.2]
 
     cellname create precomp
     load precomp
@@ -66,12 +65,8 @@ proc draw_precomp {} {
         $cascode  XFC 2.2 19.6 0 \
         $filter   XFB 3.0 20.85 0 \
         $filter   XBD 12.0 20.85 0 \
-        $filter   XFR 3.0 22.45 0 \
-        $filter   XFT 12.0 22.45 0 \
         $baseline XCB 11.3 12.2 0 \
-        $reference XCR 3.4 10.0 0 \
-        $hold     XCC 3.4 15.4 0 \
-        $reference XCT 11.8 20.6 0] {
+        $hold     XCC 3.4 12.4 0] {
         layout_place $cell $name $x $y $orient
     }
 
@@ -174,16 +169,11 @@ proc draw_precomp {} {
     layout_pin OUT 0 6.4 0.6 7.0
     layout_paint m5 12.7 6.2 13.1 6.9
 
-    # wire REF and TH from the element sources to their risers
-    layout_paint m2 1.6 12.79 4.5 12.99
-    precomp_riser 4.3 12.4 22.0
-    precomp_via 4.3 12.89 {via2 via3}
-    precomp_via 4.3 12.4 via4
-    layout_paint m4 4.1 12.2 4.5 13.09
-    layout_paint m2 12.915 12.79 14.1 12.99
-    precomp_riser 13.1 12.89 18.2
-    precomp_via 13.1 12.89 {via2 via3}
-    precomp_via 13.1 18.2 via4
+    # wire VREF and VTH to the element sources
+    layout_paint m2 0 12.79 2.4 12.99
+    layout_pin VREF 0 12.6 0.6 13.2
+    layout_paint m2 12.915 12.79 $width 12.99
+    layout_pin VTH [expr {$width - 0.6}] 12.6 $width 13.2
 
     # wire VBR to the element gates
     layout_paint m1 0.7 11.5 1.615 11.75
@@ -220,7 +210,7 @@ proc draw_precomp {} {
     # join the baseline plates of Cc and the baseline capacitor
     layout_paint m5 7.95 6.2 13.55 7.3
 
-    # bring CAS, VCAS and VREF in at the left edge and up to the filters
+    # bring CAS and VCAS in at the left edge, and VREF up to the cascode filter
     layout_paint m2 0 8.2 3.6 8.4
     layout_pin CAS 0 8.1 0.6 8.5
     precomp_via 3.4 8.3 {via2 via3}
@@ -232,12 +222,10 @@ proc draw_precomp {} {
     layout_paint m2 0 9.0 1.2 9.4
     layout_pin VCAS 0 9.0 0.6 9.4
     precomp_via 1.0 9.2 {via2 via3}
-    precomp_riser 1.0 9.2 22.655
+    precomp_riser 1.0 9.2 19.505
     precomp_via 1.01 19.505 {via2 via3}
-    layout_paint m2 0 10.2 2.4 10.4
-    layout_pin VREF 0 10.1 0.6 10.5
-    precomp_via 2.2 10.3 {via2 via3}
-    precomp_riser 2.2 10.3 22.0
+    precomp_via 2.2 12.89 {via2 via3}
+    precomp_riser 2.2 12.89 19.875
     precomp_via 2.2 19.875 {via1 via2 via3}
 
     # tie the top substrate strip to VSS through a riser from the bottom rail
@@ -284,23 +272,4 @@ proc draw_precomp {} {
     layout_paint m5 1.4 20.55 8.1 20.95
     layout_paint m5 7.7 17.0 8.1 $height
 
-    # wire VREF and REF to the reference filter
-    layout_paint m1 0.15 21.9 0.41 22.43
-    layout_paint m1 0.15 21.9 2.38 22.1
-    precomp_via 2.2 22.0 {via1 via2 via3}
-    layout_paint m1 4.12 21.82 5.85 22.18
-    layout_paint m1 5.59 21.82 5.85 22.43
-    precomp_via 4.3 22.0 {via1 via2 via3}
-
-    # wire TH to its capacitor plate, and VTH out at the right edge
-    layout_paint m1 9.15 21.82 9.41 22.43
-    precomp_via 9.28 22.0 {via1 via2 via3 via4}
-    layout_paint m1 14.59 21.82 14.85 22.43
-    precomp_via 14.72 22.0 via1
-    layout_pin VTH 14.5 21.8 $width 22.2
-
-    # put VCAS on both filter gates
-    precomp_via 1.0 22.655 {via1 via2 via3}
-    layout_paint m2 1.0 22.555 12.0 22.755
-    precomp_via 12.0 22.655 via1
 }
