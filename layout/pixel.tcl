@@ -135,14 +135,14 @@ foreach {name x instance pin_x pin_y} {
     VCAS 8.9 XPC 0.3 9.2
     VBP_CSA 9.6 XCSA 9.6 1.0
     VBP_DAC 23.47 XDAC 3.39 0.3
-    VREF 24.1 XPC 0.3 10.3
+    VREF 24.1 XPC 0.3 12.9
     VBR 24.7 XPC 0.3 13.9
     VBP_PC 25.3 XPC 0.3 14.8
     VBP_FB 26.68 XFB 16.48 1.3
     VBN_LP 27.2 XFB 16.3 11.0
     VFBK 40.75 XPC 13.65 20.75
     VBP_CMP 47.3 XCMP 0.3 5.8
-    VTH 47.9 XPC 14.8 22.0
+    VTH 47.9 XPC 14.8 12.9
 } {
     lassign [pixel_at $instance $pin_x $pin_y] px py
     pixel_vline $x 0 $height
