@@ -307,7 +307,7 @@ listed in `signoff/pending`, which CI prints.
 | HIT | digital out | High while the signal is above threshold. Load: one kit flip-flop input. |
 | TRIM4..TRIM0 | digital in | Static trim code, TRIM4 is the MSB. A higher code raises the threshold. Code 16 is the untrimmed setting. |
 | VTH | analog in | VREF plus the global threshold voltage dVTH. |
-| VBP_CSA, VCAS, VBP_FB, VBN_LP, VFBK, VBP_PC, VBP_CMP, VBP_DAC, VREF, VBR | bias | From `pixel_bias`, shared by a column. Inside the pixel, VBP_CSA and VBP_FB pass an 11 MOhm PMOS and every VBP line is decoupled to the pixel's VDD, VCAS and VFBK to VSS. |
+| VBP_CSA, VCAS, VBP_FB, VBN_LP, VFBK, VBP_PC, VBP_CMP, VBP_DAC, VREF, VBR | bias | From `pixel_bias`, shared by a column. Inside the pixel, VBP_CSA and VBP_FB pass an 11 MOhm PMOS and every VBP line is decoupled to the pixel's VDD. VCAS and VFBK are filtered to the pixel's VSS in the precomparator (CAS for the cascode gate, BASE for the feedback and INN's Cc), and VREF and VTH reach the precomparator's inputs only through their 1 GOhm elements. Each pixel draws 0.3 to 0.7 nA into VFBK. |
 | VDD, VSS | supply | 1.14 to 1.26 V. |
 
 ## Bias currents
