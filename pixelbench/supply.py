@@ -15,13 +15,16 @@ LARGER_STEPS = (0.02, -0.02)
 KINDS = ("vdd", "vss")
 STEP_TIME = 100e-9
 STEP_RISE = 1e-9
-TIME_STEP = 2e-9
 
 # The window covers the slow drift that a step leaves through the
-# feedback's low pass, which peaks 4 to 5 us after the step.
+# feedback's low pass, which peaks 4 to 5 us after the step. A 5 ns cap on
+# the time step halves the run time against 2 ns.
 WINDOW = 8e-6
+TIME_STEP = 5e-9
 
 # VSS step against the held sensor return, which IN carries as signal
+RETURN_WINDOW = 3e-6
+RETURN_TIME_STEP = 2e-9
 RETURN_GUESS = 3e-3
 RETURN_RESOLUTION = 0.05e-3
 RETURN_CEILING = 20e-3
@@ -76,7 +79,7 @@ def step_name(kind, step):
 RAILS = {"supply_step": "v(vddp)", "vss_step": "v(vssp)", "return_step": "v(ret)"}
 
 
-def fires_on_step(pixel, kind, step, return_moves=True, stop=False):
+def fires_on_step(pixel, kind, step, return_moves=True, stop=False, window=WINDOW, time_step=TIME_STEP):
     """Whether HIT fires when a rail of the pixel steps, with no charge injected.
 
     stop ends the run once HIT rises after the step.
@@ -88,7 +91,7 @@ def fires_on_step(pixel, kind, step, return_moves=True, stop=False):
     control = ["save " + " ".join(vectors)]
     if stop:
         control += stop_condition("rise", 0.5 * pixel.vdd, after=STEP_TIME + STEP_RISE)
-    control.append(f"tran {TIME_STEP:.6g} {STEP_TIME + WINDOW:.6g}")
+    control.append(f"tran {time_step:.6g} {STEP_TIME + window:.6g}")
     held = "" if return_moves or kind != "vss" else ", return held"
     waves, _ = pixel.simulator.run(f"{kind} step {step * 1e3:+.2f} mV{held}", params, body, control, vectors)
 
@@ -137,7 +140,11 @@ def measure_supply(pixel, figures):
 
     # A rising VSS moves IN with it while the return stays, so the detector
     # carries Cdet times the step as signal, the sign of electrons.
-    limit = return_step_limit(lambda step: fires_on_step(pixel, "vss", step, return_moves=False, stop=True))
+    limit = return_step_limit(
+        lambda step: fires_on_step(
+            pixel, "vss", step, return_moves=False, stop=True, window=RETURN_WINDOW, time_step=RETURN_TIME_STEP
+        )
+    )
     figures.add("vss_return_step_1ke_mv", limit * 1e3, 3)
     return false_hits
 
