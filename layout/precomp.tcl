@@ -207,6 +207,7 @@ proc draw_precomp {} {
         layout_paint m1 $x 8.73 [expr {$x + 0.26}] 9.1
         layout_paint m1 [expr {$x + 1.38}] 8.73 [expr {$x + 1.64}] 9.1
     }
+
     # join the baseline plates of Cc and the baseline capacitor
     layout_paint m5 7.95 6.2 13.55 7.3
 
