@@ -14,7 +14,7 @@
 * driver get k times the master current of one pixel's device.
 .param ib_csa=4u ib_cas=2u ib_fb=30n ib_lp=15n ib_fbk=4u
 .param ib_pc=0.1u ib_cmp=0.5u ib_dac=12n ib_br=5n ib_hold=2.5n
-.param k_fb=32 k_lp=32 k_pc=8 k_dac=64 k_br=64
+.param k_fb=32 k_lp=32 k_pc=8 k_cmp=4 k_dac=64 k_br=64
 
 * Supplies, the pixel apart so that its current can be read. The pixel's
 * rails sit rail_drop inside the foot's, as at the far end of the column.
@@ -37,7 +37,7 @@ IBFB vbp_fb_foot 0 PWL(0 {k_fb*ib_fb*supply_start} {supply_ramp} {k_fb*ib_fb})
 IBLP vddb vbn_lp_foot PWL(0 {k_lp*ib_lp*supply_start} {supply_ramp} {k_lp*ib_lp})
 IBFBK vddb vfbk_foot PWL(0 {ib_fbk*supply_start} {supply_ramp} {ib_fbk})
 IBPC vbp_pc_foot 0 PWL(0 {k_pc*ib_pc*supply_start} {supply_ramp} {k_pc*ib_pc})
-IBCMP vbp_cmp_foot 0 PWL(0 {ib_cmp*supply_start} {supply_ramp} {ib_cmp})
+IBCMP vbp_cmp_foot 0 PWL(0 {k_cmp*ib_cmp*supply_start} {supply_ramp} {k_cmp*ib_cmp})
 IBDAC vbp_dac_foot 0 PWL(0 {k_dac*ib_dac*supply_start} {supply_ramp} {k_dac*ib_dac})
 IBBR vddb vbr_foot PWL(0 {k_br*ib_br*supply_start} {supply_ramp} {k_br*ib_br})
 IBHOLD hold 0 PWL(0 {ib_hold*supply_start} {supply_ramp} {ib_hold})

@@ -41,8 +41,9 @@ XRFBK VFBK VSS VSS rppd w=0.5u l=206u
 * 1/7 of the pixel's tail each
 XMPC VBP_PC VBP_PC VDD VDD sg13_lv_pmos w=8u l=2u ng=8 ad=1.52p as=1.7p pd=11.04u ps=13.04u
 
-* comparator master, equal to the pixel's tail and load
-XMCMP VBP_CMP VBP_CMP VDD VDD sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* comparator driver, k = 4 copies of the 1u/2u master at 2 uA: the line
+* carries the tails and loads of 256 comparators, about 25 pF
+XMCMP VBP_CMP VBP_CMP VDD VDD sg13_lv_pmos w=4u l=2u ng=4 ad=0.76p as=0.85p pd=5.52u ps=6.52u
 
 * DAC driver, k = 64 copies of the four-unit master at 0.77 uA: the line
 * carries about 50 pF in a column, and the gate leakage of the pixels'
@@ -52,16 +53,16 @@ XMDAC VBP_DAC VBP_DAC VDD VDD sg13_lv_pmos w=76.8u l=4u ng=256 ad=14.592p as=14.
 * Bias element replica. At ff_hot the elements need VGS near -0.15 V, which
 * no diode-connected replica can give, so the replica is a follower instead:
 * element fingers with the elements' gate line VBR on their gates and VREF
-* as their source. XMREF sinks a copy of ib_br from VREF, so the replica
-* sets VREF one element VGS below VBR, and each of the 6400 fingers carries
-* 1/100 of ib_br / 64 at VDS = 0. VREF draws no DC current in the pixels,
-* but after the hold the 512 inputs of a column draw their charge from it,
-* so the replica is 64 times the 100 fingers of one pixel's share. XMBR and
-* XMREF are long so that the copy holds with XMREF's drain at VREF. Their
-* W/L of 1/267 sets VBR, and so VREF, about 75 mV higher than a 0.3u/8u
-* pair did, because at ss, 85 C and 1.14 V the precomparator pair's drains
-* sat only 66 mV below its tail, its gain fell to 1.2 and the walk grew to
-* 27 ns.
+* as their source. XMREF sinks 64 copies of ib_br from VREF, so the replica
+* sets VREF one element VGS below VBR, and each of its 6400 fingers carries
+* 1/100 of ib_br at VDS = 0, as each pixel's element does. VREF draws no DC
+* current in the pixels, but after the hold the 512 inputs of a column draw
+* their charge from it, which one copy of ib_br took milliseconds to give.
+* XMBR and XMREF are long so that the copy holds with XMREF's drain at
+* VREF. Their W/L of 1/267 per finger sets VBR, and so VREF, about 75 mV
+* higher than a 0.3u/8u pair did, because at ss, 85 C and 1.14 V the
+* precomparator pair's drains sat only 66 mV below its tail, its gain fell
+* to 1.2 and the walk grew to 27 ns.
 XMBR VBR VBR VSS VSS sg13_lv_nmos w=9.6u l=40u ng=64 ad=1.824p as=1.878p pd=19.2u ps=19.8u
 XMREF VREF VBR VSS VSS sg13_lv_nmos w=9.6u l=40u ng=64 ad=1.824p as=1.878p pd=19.2u ps=19.8u
 XMRE VDD VBR VREF VSS sg13_lv_nmos w=960u l=5u ng=6400 ad=182.4p as=182.43p pd=1920u ps=1920.2u

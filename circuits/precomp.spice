@@ -10,14 +10,15 @@ XCCP INP OUT cap_cmim w=4.4u l=4.4u
 XCCN INN BASE cap_cmim w=4.4u l=4.4u
 
 * Input bias elements. Each matches one finger of the replica in pixel_bias,
-* so it carries 1/100 of ib_br forward and its resistance is about
-* UT/29 pA = 0.9 GOhm. Positive steps at INP saturate it at 29 pA, which
-* keeps the undershoot after a large hit small. INN's element sits dVTH
+* so it carries 1/100 of ib_br (5 nA) forward and its resistance is about
+* UT/50 pA = 0.5 GOhm, for a high pass of 21 to 25 us. Positive steps at
+* INP saturate it at 50 pA, which keeps the undershoot after a large hit
+* small. INN's element sits dVTH
 * lower in VGS, so it gets two to settle at least as fast as INP's near a
 * 1 ke- threshold.
 * The elements also filter VREF and VTH to the pixel's VSS, so the lines
 * get no filter of their own: a capacitor on them in every pixel would load
-* the column's 2.9 nA VREF master.
+* the column's VREF master.
 XRP INP VBR VREF VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XRN1 INN VBR VTH VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XRN2 INN VBR VTH VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u

@@ -201,3 +201,92 @@ Findings of the review of the drawn pixel
        shorter precomparator loads brought it to 23.2 ns. The crossing at
        ss, 85 C and 1.14 V misses the limit and stays open
        (``doc/crossings.rst``).
+
+Findings of the review of the drawn pixel and of the plan for its column
+------------------------------------------------------------------------
+
+A review of the drawn pixel and a review of the plan for the pixel in its
+column (a column of 256 at a 55 um pitch, 14 mm) worked their cases on the
+extracted netlist and by arithmetic. Findings 21 and 24 (the model's range
+and a fault seen by both views) are answered in the next step of the work,
+and finding 23 (the pixel does not tile) and 22 (no bump pad) with the
+tile.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - The PMOS in series with the preamplifier load's gate had its gate on
+       VSS and was off at ss, so the gate leakage of a MOS capacitor set the
+       load's gate, and the load gave 1.79 uA at ss_cold.
+     - Design intent broken at ss
+     - Each filter element is an NMOS whose gate sits one follower gate
+       drop above the filtered node, so it conducts in weak inversion at
+       every corner. The filter capacitors on high-impedance nodes are MIMs.
+     - Project row ``preamp_current`` (4 uA within 10%) at every corner and
+       at the far end of the column, from an idle transient of the
+       extracted pixel (``current``).
+   * - The comparator's second stage switched 91 to 154 mV of X above the
+       mirror's balance, so X had to slew further at ss, 1.14 V and 85 C,
+       and the walk there was 29.5 ns.
+     - Walk at a condition inside the specified range
+     - The common-source device is half the mirror device's width at half
+       its current, so it switches at the mirror's balance, and the pair
+       takes 0.8 uA of the 1.0 uA.
+     - Project row ``time_walk_hot_low`` (``walk`` at ss, 1.14 V and 85 C).
+       ``comparator_block`` prints the switching point against the balance.
+   * - The column's masters had only driven one pixel. With the loads of
+       31 more, start-up took 337 us at ss_cold.
+     - Start-up row fails in use
+     - The benches that judge start-up, supply steps, neighbours and
+       current hang the other 255 pixels and 14 mm of line RC on every
+       line. Each loaded line's master is k copies of the pixel's device fed
+       k times the current.
+     - ``startup``, ``supply``, ``neighbours`` and ``current`` on the loaded
+       column, which also prints the column's own current.
+   * - ``startup`` accepted each node within 5 mV, which left INP - INN up
+       to 1.67 mV (about 170 e-) off at ff_hot.
+     - Weakens the proof
+     - Settled means INP - INN within 0.2 mV of its final value, OUT within
+       5 mV, the pixel's supply current within 2% and HIT low, with the
+       final values taken over the last 100 us of a 600 us run and refused
+       while they still move.
+     - ``startup`` and ``startup_far``.
+   * - A 10 mV rise of the pixel's VSS, with the sensor's return moving with
+       it, fired HIT at every corner, because VFBK and the cascode gate stay
+       with the column while IN moves with the pixel.
+     - The pixel fires on a matrix-wide ground bounce
+     - VFBK and VCAS are filtered to the pixel's own VSS in the
+       precomparator block. VREF and VTH reach the inputs only through the
+       inputs' own elements, which filter them for 20 us and more. The step
+       between the pixel's VSS and the sensor's return is printed.
+     - Project row ``supply_step``: steps of 10 mV of the pixel's VDD and of
+       its VSS with the return, both ways, at every corner. ``supply``
+       prints the 20 mV steps and ``vss_return_step_1ke_mv``.
+   * - The kit's pad rules ask for a 30 um passivation opening, which no
+       55 um pixel allows.
+     - DRC row fails
+     - The tile draws the TopMetal2 landing and its shield with no opening,
+       and the datasheet says that the opening belongs to the bump process.
+     - DRC of the tile and the 2 x 2 array, in the tile's step of the work.
+   * - The column's power-up hold was timed by a mirror of VBP_DAC, which
+       carries about 50 pF in a column, so the hold would last milliseconds.
+     - Start-up fails in a column
+     - The hold is timed by a master of its own (``ib_hold``), and VBP_DAC
+       has a driver.
+     - ``startup`` on the loaded column, and the fault ``short_hold_cap``.
+   * - 256 pixels draw about 1.25 mA along 14 mm of rail, so the far pixel's
+       rails sit inside the foot's, where the bias lines are made.
+     - Breaks the IP in use
+     - The tile's VDD and VSS rails are planned 12 um wide on TopMetal2,
+       8.0 mV of drop at the far pixel. The benches run a far pixel with
+       its rails 10 mV inside the foot's.
+     - Project rows ``preamp_current`` and ``time_walk_far`` and
+       ``startup_far``. ``walk`` at the far pixel prints its threshold at
+       the global setting that a pixel at the foot needs.
+   * - The bump landing adds 5 to 8 fF to IN, about 2 e- of ENC at ff_hot.
+     - Budget
+     - Shield on Metal5. The ENC at ff_hot is 134 e- on the pixel without
+       the landing, so about 16 e- of margin remain for it.
+     - ``noise`` on the extracted tile, in the tile's step of the work
+       (listed in ``signoff/pending``).

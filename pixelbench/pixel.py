@@ -128,11 +128,11 @@ def classify(charge, response, window):
     return fires, late
 
 
-def single_pixel_bench(name, measure):
+def single_pixel_bench(name, measure, fixture=PIXEL_FIXTURE):
     """Bench body that runs measure(pixel, figures) on the corner's pixel, with a longer window on a late firing."""
 
     def bench(figures):
-        pixel = Pixel(Setup.from_environment(), name)
+        pixel = Pixel(Setup.from_environment(), name, fixture=fixture)
         patiently(pixel, lambda attempt: measure(pixel, attempt), LONGEST_WINDOW, figures)
         figures.add("pixel_extracted", pixel.simulator.extracted, 0)
         figures.add("transients", pixel.runs, 0)

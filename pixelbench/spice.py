@@ -83,6 +83,12 @@ FAILURE_PATTERNS = [
     )
 ]
 
+# Gmin stepping may pass through a singular matrix on its way to an
+# operating point, which counts only if the stepping does not complete.
+GMIN_START = re.compile(r"starting dynamic gmin stepping", re.IGNORECASE)
+GMIN_DONE = re.compile(r"dynamic gmin stepping completed", re.IGNORECASE)
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+
 # a `stop when` breakpoint ends the transient with these two lines
 STOP_MARK = "condition met: stop"
 STOP_NOISE = [
@@ -101,8 +107,17 @@ TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
 def check_log(text):
     """Raise BenchError on any line of an ngspice log that voids the run."""
     stopped = STOP_MARK in text
-    for line in text.splitlines():
+    lines = text.splitlines()
+    stepping = set()
+    for index, line in enumerate(lines):
+        if GMIN_START.search(line):
+            done = next((later for later in range(index + 1, len(lines)) if GMIN_DONE.search(lines[later])), None)
+            if done is not None:
+                stepping.update(range(index + 1, done))
+    for index, line in enumerate(lines):
         if stopped and any(noise.search(line) for noise in STOP_NOISE):
+            continue
+        if index in stepping and SINGULAR.search(line):
             continue
         if TRANSIENT_OP.search(line):
             raise OperatingPointFailed(f"ngspice reported: {line.strip()}")

@@ -6,7 +6,7 @@ import numpy as np
 
 from .pixel import single_pixel_bench, stop_condition
 from .search import SearchError, bisect
-from .spice import BenchError, report, run_bench
+from .spice import COLUMN_FIXTURE, BenchError, report, run_bench
 from .waveform import hit_response
 
 # steps of the pixel's own rails, with the column's lines and INJ held
@@ -111,7 +111,7 @@ def count_false_hits(pixel, figures, steps):
     count = 0
     for kind in KINDS:
         for step in steps:
-            fired = fires_on_step(pixel, kind, step)
+            fired = fires_on_step(pixel, kind, step, stop=True)
             figures.add(step_name(kind, step), fired, 0)
             count += fired
     return count
@@ -149,7 +149,7 @@ def measure_supply(pixel, figures):
     return false_hits
 
 
-bench = single_pixel_bench("supply", measure_supply)
+bench = single_pixel_bench("supply", measure_supply, fixture=COLUMN_FIXTURE)
 
 
 if __name__ == "__main__":

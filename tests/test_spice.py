@@ -81,6 +81,17 @@ def test_failed_logs_raise(cases, name):
         check_log((cases / name).read_text())
 
 
+# a singular matrix passed through while gmin stepping completes
+def test_singular_matrix_inside_completed_gmin_stepping_passes(cases):
+    assert check_log((cases / "log_gmin_singular.txt").read_text()) is False
+
+
+@pytest.mark.parametrize("name", ["log_gmin_unfinished.txt", "log_singular_after_gmin.txt"])
+def test_singular_matrix_outside_completed_gmin_stepping_fails(cases, name):
+    with pytest.raises(BenchError):
+        check_log((cases / name).read_text())
+
+
 def test_stop_does_not_hide_a_timestep_failure(cases):
     text = (cases / "log_stopped.txt").read_text() + (cases / "log_timestep.txt").read_text()
     with pytest.raises(BenchError):
