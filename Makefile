@@ -58,7 +58,7 @@ blocks: model
 # crossing corners and the trim range at ss_cold, outside CI
 crossings: layout model
 	$(SIGNOFF) sim -j 8 --out build/signoff/crossings signoff/crossings.toml \
-		feedback_block precomp_block comparator_block loop noise startup function supply walk --corner $(CROSSINGS)
+		feedback_block precomp_block comparator_block loop noise current startup function supply walk --corner $(CROSSINGS)
 	$(SIGNOFF) sim -j 8 --out build/signoff/trim_cold signoff/pixel.toml trim --corner ss_cold
 
 # ENC by block on the schematic at ff_hot, outside CI

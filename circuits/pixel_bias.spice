@@ -68,7 +68,7 @@ XMREF VREF VBR VSS VSS sg13_lv_nmos w=9.6u l=40u ng=64 ad=1.824p as=1.878p pd=19
 XMRE VDD VBR VREF VSS sg13_lv_nmos w=960u l=5u ng=6400 ad=182.4p as=182.43p pd=1920u ps=1920.2u
 
 * Power-up hold. The elements recover from a positive step at only UT/tau,
-* about 0.6 mV/us, so OUT and VFBK must settle while they are still strong.
+* about 1 mV/us, so OUT and VFBK must settle while they are still strong.
 * Until XMTS (2.5 nA) has charged 0.29 pF to the inverter threshold, about
 * 70 us after the supply, XMHD holds VREF at ground against the replica,
 * VBR - VREF is over 0.1 V and the elements are 30 times stronger. VREF

@@ -52,15 +52,18 @@ Block diagram
    * - Precomparator (``precomp``)
      - 1.0 uA with the DAC
      - AC-coupled PMOS pair with NMOS diode loads and a gain of 2.4 to 2.7.
-       One input follows OUT, the other VFBK, and their high-resistance
-       bias elements hold VREF and VTH with a 40 us high pass.
+       One input follows OUT, the other the baseline, and their
+       high-resistance bias elements hold VREF and VTH with a high pass of
+       about 20 us. It also holds the filters that tie the cascode gate
+       and the baseline to the pixel's own VSS.
    * - Trim DAC (``trim_dac``)
      - in the precomparator's
      - 5-bit binary current DAC that steers each unit to OUTP or OUTN.
    * - Comparator (``comparator``)
      - 1.0 uA
-     - Differential pair with a mirror load, a common-source stage and a
-       minimum inverter that drives HIT.
+     - Differential pair with a mirror load (0.8 uA), a common-source stage
+       that switches at the mirror's balance (0.2 uA while HIT is high) and
+       a minimum inverter that drives HIT.
 
 The low-pass and high-pass time constants and the precomparator's gain come
 from ``make blocks`` on the schematic blocks at the three corners (commit
@@ -124,9 +127,11 @@ Ports
    * - VBP_CSA, VCAS, VBP_FB, VBN_LP, VFBK, VBP_PC, VBP_CMP, VBP_DAC, VREF,
        VBR
      - bias
-     - From ``pixel_bias``, shared by a column. VBP_CSA and VBP_FB pass an
-       11 MOhm PMOS in the pixel, and every VBP line is decoupled to the
-       pixel's own VDD.
+     - From ``pixel_bias``, shared by a column of 256. VBP_CSA and VBP_FB
+       pass a high-resistance NMOS element to a MIM on the pixel's own VDD,
+       and the other VBP lines are decoupled to the pixel's VDD. VCAS and
+       VFBK are filtered to the pixel's own VSS, and VREF and VTH reach the
+       precomparator's inputs only through their high-resistance elements.
    * - VDD, VSS
      - supply
      - 1.14 to 1.26 V.
@@ -134,41 +139,62 @@ Ports
 Bias currents
 -------------
 
+``pixel_bias`` sits at the foot of a column of 256 pixels and drives every
+bias line through 14 mm of Metal4. A line that the column loads more than
+its master can charge within the start-up limit has a driver: a master of
+k copies of the pixel's device, fed k times the current of one copy, so
+that every pixel sees its own device's gate voltage. The column draws
+about 14 uA in all (``current``).
+
 .. list-table::
    :header-rows: 1
-   :widths: 25 20 55
+   :widths: 20 18 8 54
 
    * - Line
-     - Current
+     - Current of one copy
+     - k
      - Master in ``pixel_bias``
    * - VBP_CSA
      - 4 uA out
+     - 1
      - PMOS diode, 1:1 to the preamplifier load
    * - VCAS
      - 2 uA in
+     - 1
      - NMOS diode in strong inversion
    * - VBP_FB
      - 30 nA out
+     - 32
      - PMOS diode, 1:1 to the feedback tail IK
    * - VBN_LP
      - 15 nA in
+     - 32
      - replica of the feedback's low-pass element
    * - VFBK
      - 4 uA in
+     - 1
      - rppd resistor, about 0.42 V
    * - VBP_PC
      - 0.1 uA out
+     - 8
      - PMOS diode, 1:7 to the precomparator tail
    * - VBP_CMP
      - 0.5 uA out
-     - PMOS diode, 1:1 to the comparator's tail and load
+     - 4
+     - PMOS diode, 1:1.6 to the comparator's tail
    * - VBP_DAC
      - 12 nA out
+     - 64
      - PMOS diode, four DAC units of 3 nA
    * - VBR, VREF
-     - 2.9 nA in
-     - follower replica of the precomparator's input elements, with a
-       power-up hold
+     - 5 nA in
+     - 64
+     - follower replica of the precomparator's input elements, held at
+       ground for about 70 us after power-up
+   * - Power-up hold
+     - 2.5 nA out
+     - 1
+     - a PMOS master of its own, which times the hold
 
 Results
 -------
@@ -635,8 +661,9 @@ FE65-P2 talk slides on the RD53 65 nm pixel prototype (TWEPP 2017, slides
      - AC-coupled inputs
      - AC-coupled inputs with 30 fF capacitors, biased by high-resistance MOS
        elements that a replica in the column biases, so their resistance
-       tracks over corners. The high pass stays between 20 and 60 us, which
-       keeps the shift after a 20 ke- hit small and the start-up short.
+       tracks over corners. The high pass stays near 20 us, which keeps the
+       shift after a 20 ke- hit small and lets a column start within
+       200 us.
    * - Threshold trim
      - Two 4-bit DACs per pixel, used as one 5-bit DAC
      - One 5-bit binary current DAC that steers each unit to OUTP or OUTN,
@@ -651,9 +678,17 @@ FE65-P2 talk slides on the RD53 65 nm pixel prototype (TWEPP 2017, slides
    * - Bias lines in the pixel
      - Not given in the slides
      - Every bias line that hangs from VDD is decoupled to the pixel's own
-       VDD, and the preamplifier load and the feedback tail lines pass an
-       11 MOhm PMOS, so that a 10 mV step between the pixel's and the
-       column's supply fires no HIT.
+       VDD, and the preamplifier load and the feedback tail lines pass a
+       high-resistance NMOS element whose gate a follower keeps in weak
+       inversion at every corner. The cascode gate and the baseline are
+       filtered to the pixel's own VSS. A 10 mV step of the pixel's VDD, or
+       of its VSS with the sensor's return, fires no HIT.
+   * - Column bias
+     - Not given in the slides
+     - Lines that 256 pixels load are driven by masters of k copies of the
+       pixel's device fed k times the current, and the power-up hold is
+       timed by a master of its own, so that a column settles within the
+       start-up limit.
    * - Variants
      - Eight variants over the columns (capacitors, power down, leakage
        compensation, two load widths for radiation tolerance)

@@ -146,6 +146,67 @@ False hits on a step of the pixel's supply
    share of the ENC at ff_hot fell from 38 to 19 e- (``noise_terms`` on
    the schematic).
 
+Series filter element off at ss
+   The PMOS in series with the load's gate line had its gate on VSS, but at
+   ss_cold the line sits only 0.34 V above VSS, so the element conducted
+   1.8 pS. The gate leakage of the 5u/5u MOS capacitor behind it then set
+   the load's gate, and the load gave 1.79 uA instead of 4 uA. A 0.15u/20u
+   NMOS with its gate on VDD was no better in the other direction: it
+   conducts 1 nA at a gate drop of 0.02 to 0.26 V, so on the VBP_CSA line
+   it was only 0.5 to 1.8 MOhm. The element is now an NMOS whose gate sits
+   one follower gate drop above the filtered node, which keeps it in weak
+   inversion at every corner, and the capacitor is a MIM. The load gives
+   3.94 to 3.98 uA at the three corners (``current``), and the feedback tail
+   is filtered the same way.
+
+Follower body
+   A follower in a well on VDD gained about 0.1 V of gate drop from the
+   body effect and cut the element's resistance 2.7 to 4 times. The
+   preamplifier's follower sits in a well of its own, which needs 1.8 um of
+   p-well to the other wells.
+
+Filters stuck at power-up
+   With the followers fed from the filtered nodes, VBF (tt) and VBL
+   (ss_cold) rode up with VDD on their MIMs, the followers and elements
+   stayed off and OUT stuck at VDD. A diode from VBF to the element's gate
+   settled too slowly, and a PMOS start-up device gated by the line leaked
+   6.5 mV into VBF at ff_hot. The followers are now fed from VCAS and from
+   the VBP_FB line.
+
+False hits on a step of the pixel's VSS
+   A 10 mV rise of the pixel's VSS with the sensor's return moving fired HIT
+   at every corner. Schematic runs at tt that forced each column line to
+   follow VSS showed that filtering VFBK, VREF and VTH alone left the peak
+   INP - INN at 20.6 mV, against 18.8 mV for 1 ke-. The largest path was
+   the cascode gate held by the column (14.6 mV), through the input
+   device's overlap onto IN, then VFBK (6.3 mV) and the held INJ (5.9 mV,
+   Cinj times the step, a true test charge). The cascode gate and the
+   baseline are now filtered to the pixel's VSS in the precomparator block
+   (CAS and BASE), and the 10 mV steps pass at every corner on the loaded
+   column (``supply``).
+
+Filtered cascode gate and baseline too soft
+   The cascode's overlap couples the drain swing into a filtered cascode
+   gate. With 45 fF on it the 1 ke- peak at OUT fell 9%, and with 0.14 pF
+   more, drawn above the csa, 3%. The filtered baseline takes a kick from
+   the feedback pair's tail in every hit, 1.5 mV at 1 ke- with 86 fF and
+   0.5 mV with 0.23 pF more, drawn above the DAC.
+
+Baseline filter without a gate line
+   VFBK comes from a poly resistor, so no column line sits a tracked gate
+   drop above it, and a PMOS gated by VREF spread from 8 MOhm to 16 GOhm
+   over the corners and crossings. A diode in each pixel, fed 0.3 to 0.7 nA
+   from the DAC line into VFBK, now sets the element's gate for 40 to
+   70 MOhm.
+
+No filter of their own on VREF and VTH
+   Elements on VBR made drops of 1.6 to 6 mV on the two lines, unequal
+   because of the pair's gate leakage (1 mV is about 100 e- of threshold),
+   and capacitors on them loaded the VREF master across a column: 29 fF a
+   pixel left VREF unsettled after 280 us. The inputs' own elements filter
+   both lines to the pixel's VSS for 20 us and more, and VREF and VTH add
+   less than 0.1 mV to INP - INN in a 10 mV step.
+
 Counter reset driven above its supply
    ``startup`` stopped with a timestep too small during the supply ramp at
    ss_cold and ff_hot, on nodes that moved from run to run. The counter
@@ -202,6 +263,21 @@ Rail widths and the far pixel's drop
    and its VSS 8 mV high against the foot, where the bias lines are made.
    The far-pixel rows run with 10 mV (``rail_drop``), which covers a column
    current up to 1.56 mA.
+
+Start-up judged to 0.2 mV
+   Once ``startup`` judged INP - INN within 0.2 mV of its final value, the
+   supply current within 2% and every figure still over the last 100 us of
+   a 600 us run, the loaded column took 208 to 300 us with the hold at
+   60 us (``startup`` at the three corners). After the hold, VREF rises and
+   the inputs follow it from below, but OUT still rose about 25 mV with the
+   feedback's low pass and pushed INP above VREF through Cc, where it left
+   at the high-pass time constant. A hold of 90 us alone gave 238 to
+   284 us. The bias element current is now 5 nA a 100 fingers (was
+   2.9 nA), which shortens the high pass to about 20 us, and the hold lasts
+   about 70 us (``ib_hold`` 2.5 nA). With the filters of this step the
+   column settles in 130 to 196 us, and the far pixel in 165 to 188 us
+   (``signoff run signoff/pixel.toml``, commit 6c0d7bb). The margin at
+   ff_hot is 4 us.
 
 Precomparator and trim DAC
 --------------------------

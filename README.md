@@ -307,26 +307,31 @@ listed in `signoff/pending`, which CI prints.
 | HIT | digital out | High while the signal is above threshold. Load: one kit flip-flop input. |
 | TRIM4..TRIM0 | digital in | Static trim code, TRIM4 is the MSB. A higher code raises the threshold. Code 16 is the untrimmed setting. |
 | VTH | analog in | VREF plus the global threshold voltage dVTH. |
-| VBP_CSA, VCAS, VBP_FB, VBN_LP, VFBK, VBP_PC, VBP_CMP, VBP_DAC, VREF, VBR | bias | From `pixel_bias`, shared by a column. Inside the pixel, VBP_CSA and VBP_FB pass an 11 MOhm PMOS and every VBP line is decoupled to the pixel's VDD. VCAS and VFBK are filtered to the pixel's VSS in the precomparator (CAS for the cascode gate, BASE for the feedback and INN's Cc), and VREF and VTH reach the precomparator's inputs only through their 1 GOhm elements. Each pixel draws 0.3 to 0.7 nA into VFBK. |
+| VBP_CSA, VCAS, VBP_FB, VBN_LP, VFBK, VBP_PC, VBP_CMP, VBP_DAC, VREF, VBR | bias | From `pixel_bias`, shared by a column. Inside the pixel, VBP_CSA and VBP_FB pass a high-resistance NMOS element to a MIM on the pixel's VDD, and the other VBP lines are decoupled to the pixel's VDD. VCAS and VFBK are filtered to the pixel's VSS in the precomparator (CAS for the cascode gate, BASE for the feedback and INN's Cc), and VREF and VTH reach the precomparator's inputs only through their high-resistance elements. Each pixel draws 0.3 to 0.7 nA into VFBK. |
 | VDD, VSS | supply | 1.14 to 1.26 V. |
 
 ## Bias currents
 
-`pixel_bias` stands for the column periphery and is not counted in the pixel
-current. The column fixture (`benches/column_tb.spice`) drives it with these
-currents, which ramp with the supply in the start-up run.
+`pixel_bias` stands for the column periphery at the foot of a column of 256
+pixels and is not counted in the pixel current. The column fixture
+(`benches/column_tb.spice`) drives it with these currents, which ramp with
+the supply in the start-up run. A line that a column loads more than its
+master can charge within the start-up limit has a driver: a master of k
+copies of the pixel's device, fed k times the current of one copy, so every
+pixel still sees its own device's gate voltage.
 
-| Line | Current | Master |
-|---|---|---|
-| VBP_CSA | 4 uA out | PMOS diode, 1:1 to the preamp load |
-| VCAS | 2 uA in | NMOS diode in strong inversion |
-| VBP_FB | 30 nA out | PMOS diode, 1:1 to the feedback tail IK |
-| VBN_LP | 15 nA in | replica of the feedback's low-pass element over its diode |
-| VFBK | 4 uA in | rppd resistor, about 0.42 V |
-| VBP_PC | 0.1 uA out | PMOS diode, 1:7 to the precomparator tail |
-| VBP_CMP | 0.5 uA out | PMOS diode, 1:1 to the comparator's tail and load |
-| VBP_DAC | 12 nA out | PMOS diode, four DAC units (3 nA each) |
-| VBR, VREF | 2.9 nA in | follower replica of the precomparator's input elements, with a power-up hold; VREF sits about 0.15 V above VSS |
+| Line | Current of one copy | k | Master |
+|---|---|---|---|
+| VBP_CSA | 4 uA out | 1 | PMOS diode, 1:1 to the preamp load |
+| VCAS | 2 uA in | 1 | NMOS diode in strong inversion |
+| VBP_FB | 30 nA out | 32 | PMOS diode, 1:1 to the feedback tail IK |
+| VBN_LP | 15 nA in | 32 | replica of the feedback's low-pass element over its diode |
+| VFBK | 4 uA in | 1 | rppd resistor, about 0.42 V |
+| VBP_PC | 0.1 uA out | 8 | PMOS diode, 1:7 to the precomparator tail |
+| VBP_CMP | 0.5 uA out | 4 | PMOS diode, 1:1.6 to the comparator's tail |
+| VBP_DAC | 12 nA out | 64 | PMOS diode, four DAC units (3 nA each) |
+| VBR, VREF | 5 nA in | 64 | follower replica of the precomparator's input elements, held at ground for about 70 us after power-up |
+| power-up hold | 2.5 nA out | 1 | its own PMOS master, which times the hold |
 
 ## Repository
 
