@@ -7,9 +7,10 @@ devices. The sensor is bump-bonded to IN and delivers electrons. Each hit
 gives one HIT pulse, which rises when the signal crosses the pixel's
 threshold and stays high for a time over threshold (ToT) that grows with the
 charge. You count the HIT pulses, and can read their width for the energy.
-The pixel draws 4.9 uA at typical conditions (5.9 uW at 1.2 V, run A of the
-results below), holds 150 e- rms of noise or less
-at 100 fF of detector capacitance, and measures 53.9 um x 30.25 um.
+The pixel draws 5.5 uA at typical conditions (6.6 uW at 1.2 V, run A of the
+results below), holds 150 e- rms of noise or less at 100 fF of detector
+capacitance, works in a column of 256 with its neighbours, and measures
+53.9 um x 30.25 um.
 
 The front end carries the FE65-P2 differential front end over to this
 process. Its feedback is a Krummenacher network, which discharges the
@@ -66,8 +67,8 @@ Block diagram
        a minimum inverter that drives HIT.
 
 The low-pass and high-pass time constants and the precomparator's gain come
-from ``make blocks`` on the schematic blocks at the three corners (commit
-67a38e1).
+from the block benches on the schematic blocks at the three corners (commit
+6c0d7bb).
 
 Operation
 ---------
@@ -75,10 +76,9 @@ Operation
 The column periphery (``pixel_bias``) turns ten bias currents into the bias
 lines of every pixel in the column. You set the global threshold with the
 voltage dVTH between VTH and VREF. At typical conditions, 1 ke- needs about
-10 mV (walk bench, run A of the results), and the threshold rises by about
-115 e- per mV (model, run D). The trim code of each
-pixel moves its own threshold: code 16 is the untrimmed setting, and a higher
-code raises the threshold by about 81 e- a step (run C). The trim search logic finds
+11 mV (walk bench, run A of the results). The trim code of each pixel moves
+its own threshold: code 16 is the untrimmed setting, and a higher code
+raises the threshold by about 84 e- a step (run A). The trim search logic finds
 the codes of a column (see "Trim search logic" below).
 
 A falling step on INJ injects a test charge of Cinj times the step. Cinj is
@@ -86,14 +86,14 @@ A falling step on INJ injects a test charge of Cinj times the step. Cinj is
 count too. INJ must rest high and return on a ramp of 10 us or more, so that
 the opposite charge stays under 0.3 nA.
 
-HIT rises about 13 ns after 20 ke- and about 35 ns after 1.5 ke- at a 1 ke-
-threshold (run A), and stays high for roughly 100 ns at 2 ke- and 300 ns at
-20 ke- (run D, `ToT against charge`_). A large hit leaves the threshold slightly raised for
+HIT rises about 11 ns after 20 ke- and about 31 ns after 1.5 ke- at a 1 ke-
+threshold at tt (run A), and stays high for roughly 110 ns at 2 ke- and
+320 ns at 20 ke- (the ``model`` bench of run A). A large hit leaves the threshold slightly raised for
 tens of microseconds (`Recovery after a large hit`_). With sensor leakage
 the discharge current falls to (IK - Ileak)/2, so the ToT at 10 ke- grows
-by 34 to 46% at 10 nA (``make blocks`` on the schematic blocks, commit
-67a38e1), while the threshold moves by 9.4 e- at most. After power-up the
-pixel settles within 100 us (run A).
+by 33 to 45% at 10 nA (``feedback_block`` on the schematic blocks, commit
+6c0d7bb), while the threshold moves by 15.6 e- at most. After power-up a
+column of 256 settles within 200 us (run A).
 
 Ports
 -----
@@ -144,7 +144,8 @@ bias line through 14 mm of Metal4. A line that the column loads more than
 its master can charge within the start-up limit has a driver: a master of
 k copies of the pixel's device, fed k times the current of one copy, so
 that every pixel sees its own device's gate voltage. The column draws
-about 14 uA in all (``current``).
+15.6 uA in all at the foot, including the bench's bias currents
+(``current``).
 
 .. list-table::
    :header-rows: 1
@@ -199,10 +200,14 @@ about 14 uA in all (``current``).
 Results
 -------
 
-The table holds the specification's rows, the project's supply-step row
-and the shift after a large hit, at the three corners: tt (1.2 V, 27 C),
-ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 85 C). "Drawn" means the extracted layout of the pixel with its
-wiring capacitance, and the column (``pixel_bias``) is its schematic.
+The table holds the specification's rows and the project's rows for the
+pixel in its column, at the three corners: tt (1.2 V, 27 C), ss_cold (ss,
+1.14 V, -40 C) and ff_hot (ff, 1.26 V, 85 C). "Drawn" means the extracted
+layout of the pixel with its wiring capacitance, and the column
+(``pixel_bias``) is its schematic. Every line runs 14 mm from the foot, and
+the settling, supply-step, neighbour and current rows also hang the other
+255 pixels on every line. A far pixel has its VDD and VSS 10 mV inside the
+foot's, where the bias lines are made.
 
 .. list-table::
    :header-rows: 1
@@ -217,51 +222,72 @@ wiring capacitance, and the column (``pixel_bias``) is its schematic.
      - Run
    * - ENC, Cdet 100 fF (e- rms)
      - at most 150
-     - 121.5
-     - 110.7
-     - 134.0
+     - 121.9
+     - 104.1
+     - 133.9
      - drawn, .noise
-     - B
+     - A
    * - Threshold dispersion after trim (e- rms)
      - at most 80
-     - 30.7
+     - 32.2
      -
      -
      - drawn, 30 samples
-     - C
+     - A
    * - Threshold dispersion before trim (e- rms)
      - printed
-     - 295.7
+     - 343.2
      -
      -
      - drawn, 30 samples
-     - C
+     - A
    * - Time walk, 1.5 to 20 ke- at 1 ke- (ns)
      - at most 25
-     - 21.8
-     - 23.0
-     - 23.9
+     - 20.0
+     - 16.8
+     - 22.4
+     - drawn
+     - A
+   * - Time walk at 85 C and 1.14 V (ns)
+     - at most 25
+     -
+     - 24.1
+     -
+     - drawn
+     - A
+   * - Time walk, far pixel (ns)
+     - at most 25
+     - 21.1
+     - 17.8
+     - 24.0
      - drawn
      - A
    * - Threshold shift, 10 nA at 85 C, 1.14 / 1.26 V (e-)
      - at most 100
-     - 9.4 / 9.4
-     - 9.4 / 3.1
+     - 9.4 / 15.6
+     - 3.1 / 9.4
      - 9.4 / 3.1
      - drawn
      - A
    * - Preamplifier phase margin, Cdet 20 / 100 fF (deg)
      - at least 55
-     - 97.6 / 88.6
-     - 87.1 / 72.6
-     - 100.9 / 90.2
+     - 96.1 / 93.3
+     - 92.9 / 90.9
+     - 99.6 / 95.1
      - drawn
      - A
    * - Supply current (uA)
      - at most 12
-     - 4.89
-     -
-     -
+     - 5.54
+     - 5.48
+     - 5.56
+     - drawn
+     - A
+   * - Preamplifier current, foot / far pixel (uA)
+     - 3.6 to 4.4
+     - 3.97 / 3.80
+     - 3.98 / 3.78
+     - 3.94 / 3.79
      - drawn
      - A
    * - Hit counting errors in a burst
@@ -271,40 +297,54 @@ wiring capacitance, and the column (``pixel_bias``) is its schematic.
      - 0
      - drawn
      - A
-   * - Settling after power-up (us)
+   * - Settling after power-up in a column, foot / far pixel (us)
      - at most 200
-     - 81.6
-     - 77.4
-     - 98.1
+     - 130 / 165
+     - 165 / 184
+     - 196 / 188
      - drawn
      - A
-   * - HIT firings on a 10 mV step of the pixel's supply
+   * - HIT firings on 10 mV steps of the pixel's VDD, and of its VSS with the sensor's return
      - 0
      - 0
      - 0
      - 0
+     - drawn
+     - A
+   * - HIT firings of a quiet pixel on 20 and 100 ke- in its neighbour
+     - 0
+     - 0
+     - 0
+     - 0
+     - two drawn
+     - A
+   * - VSS step against the sensor's return that reaches 1 ke- (mV)
+     - printed
+     - 1.55
+     - 1.50
+     - 1.55
      - drawn
      - A
    * - Model ToT error at 10 ke- (%)
      - at most 10
-     - 4.03
-     - 2.91
-     - 3.13
+     - 7.62
+     - 12.19, missed
+     - 6.77
      - model against drawn
-     - D
+     - A
    * - Stable threshold (e-), stretch
      - 600
-     - 817
-     - 766
+     - 819
+     - 735
      - 877
      - model and drawn ENC
-     - D
+     - A
    * - Threshold shift 5 us after 20 ke- (e-)
      - design budget 200
      - 106
      - 123
      - 112
-     - drawn
+     - drawn, earlier circuits
      - E
    * - Trim logic failures, unknown outputs after reset
      - 0, 0
@@ -328,22 +368,19 @@ wiring capacitance, and the column (``pixel_bias``) is its schematic.
      - routed netlist
      - A
 
-The runs, on commits whose circuits and layout are the same:
+The runs:
 
-* A: ``signoff sim -j 8 signoff/pixel.toml walk leakage loop current
-  function startup supply logic flow`` at commit d8f30be.
-* B: ``signoff sim signoff/pixel.toml noise --at
-  cdet=0f,50f,100f,150f,200f`` at commit 654e888 (the ``make curves`` run).
-* C: ``signoff sim signoff/pixel.toml trim --corner tt --samples 30`` at
-  commit 654e888.
-* D: ``signoff sim signoff/pixel.toml model`` at each corner, at commit
-  8516b29.
-* E: ``signoff sim signoff/pixel.toml recovery`` at commit 654e888.
+* A: ``make signoff`` at commit 6c0d7bb, both configurations, 21 min 22 s
+  on 8 cores.
+* E: ``signoff sim signoff/pixel.toml recovery`` at commit 654e888, on the
+  circuits before the pixel's column was built (the precomparator's high
+  pass was then about 40 us, now about 20 us).
 
 The ENC misses the specification's stretch figure of 100 e- at every
 corner, and the stable threshold its stretch figure of 600 e-. Neither
-gates a release. The time walk at ss, 1.14 V and 85 C, a crossing outside
-the three corners, is 29.5 ns against 25 ns, and stays open.
+gates a release. The model's ToT error at ss_cold misses its limit since
+the circuits of the column changed, and stands in ``signoff/pending`` until
+the model is refitted over its whole range.
 
 Curves
 ------

@@ -86,6 +86,40 @@ def test_walk_is_small_delay_minus_large():
     assert walk > 0
 
 
+class FarPixel(SyntheticPixel):
+    """A synthetic pixel whose threshold rises by rail_gain electrons per volt of rail drop."""
+
+    def __init__(self, rail_drop, rail_gain, **settings):
+        super().__init__(**settings)
+        self.rail_drop = rail_drop
+        self.rail_gain = rail_gain
+
+    def threshold_at(self, dvth, trim, ileak, rail_drop=0.0):
+        return super().threshold_at(dvth, trim, ileak) + self.rail_gain * rail_drop
+
+    def decide(self, charge, params):
+        self.tests += 1
+        return charge >= self.threshold_at(params["dvth"], params["trim"], params["ileak"], params.get("rail_drop", 0.0))
+
+
+# the far pixel's threshold at the setting that the foot needs, either sign
+@pytest.mark.parametrize("rail_gain", [20e3, -20e3])
+def test_far_pixel_reports_threshold_at_the_foot_setting(rail_gain):
+    pixel = FarPixel(rail_drop=0.01, rail_gain=rail_gain, offset=200.0, gain=40e3)
+    figures = Figures()
+    measure_walk(pixel, figures)
+    assert figures["threshold_at_foot_dvth_e"] == pytest.approx(1000 + rail_gain * 0.01, abs=25)
+    assert figures["foot_dvth_mv"] == pytest.approx((1000 - 200) / 40e3 * 1e3, abs=0.5)
+    assert figures["dvth_mv"] == pytest.approx((1000 - 200 - rail_gain * 0.01) / 40e3 * 1e3, abs=0.5)
+    assert figures["threshold_e"] == pytest.approx(1000, abs=20)
+
+
+def test_foot_pixel_prints_no_foot_setting():
+    figures = Figures()
+    measure_walk(SyntheticPixel(offset=200.0, gain=40e3), figures)
+    assert "threshold_at_foot_dvth_e" not in figures
+
+
 # late firings
 
 def test_late_firing_repeats_with_a_longer_window():

@@ -113,7 +113,7 @@ def test_return_step_that_never_fires_fails():
 
 def test_false_hits_count_both_kinds_and_signs(monkeypatch):
     fired = {("vdd", 0.01): False, ("vdd", -0.01): True, ("vss", 0.01): True, ("vss", -0.01): False}
-    monkeypatch.setattr(supply_bench, "fires_on_step", lambda pixel, kind, step: fired[(kind, step)])
+    monkeypatch.setattr(supply_bench, "fires_on_step", lambda pixel, kind, step, stop=False: fired[(kind, step)])
     figures = Figures()
     assert supply_bench.count_false_hits(None, figures, (0.01, -0.01)) == 2
     assert figures["vdd_down10mv"] == 1 and figures["vss_up10mv"] == 1

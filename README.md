@@ -29,86 +29,96 @@ trim code moves each pixel's own threshold.
 
 ## Results
 
-Every row of the specification runs on the drawn pixel: `pixel` is drawn in
-Magic, matched by LVS and extracted with its wiring capacitance, and
-`pixel_bias` (the column) stays a schematic. The figures below come from
-`signoff sim` runs of the benches that `make test` runs, on commits 654e888
-to 8516b29, whose circuits and layout are the same: `signoff sim signoff/pixel.toml
-model` at each corner (8516b29), the ENC and trim runs of `make curves`
-(654e888), and `signoff sim -j 8 signoff/pixel.toml walk leakage loop current
-function startup supply logic flow` (d8f30be, 8 min 47 s on 8 cores).
-`.ci/run` on a clean clone of commit aa39015 with an empty HOME gave the same
-figures (the model's to within 0.02%, since 8516b29 no longer rescales the
-test charge that the fixture already counts), SIGNOFF PASS for both
-configurations and all four planted faults caught, in 22 min 52 s on 8 cores. The corners are
-tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff,
-1.26 V, 85 C, passives bcs). The trim figures come from 30 fixed-seed
-mismatch samples at tt. The datasheet (`doc/datasheet.rst`) has the curves.
+Every row of the specification runs on the drawn pixel in its column:
+`pixel` is drawn in Magic, matched by LVS and extracted with its wiring
+capacitance, `pixel_bias` (the foot of the column) stays a schematic, and
+every line runs 14 mm up the column. The start-up, supply-step, neighbour
+and current benches also hang the other 255 pixels on every line. The
+figures below come from one `make signoff` (both configurations) on commit
+6c0d7bb, which took 21 min 22 s on 8 cores. The corners are tt (1.2 V,
+27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V,
+85 C, passives bcs). The trim figures come from 30 fixed-seed mismatch
+samples at tt. A far pixel has its VDD and VSS 10 mV inside the foot's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| ENC, Cdet 100 fF (e- rms) | at most 150 | 121.5 | 110.7 | 134.0 | extracted | met |
-| Threshold dispersion after trim (e- rms) | at most 80 | 30.7 | | | extracted | met |
-| Time walk, 1.5 to 20 ke- at 1 ke- (ns) | at most 25 | 21.8 | 23.0 | 23.9 | extracted | met |
-| Threshold shift, 10 nA at 85 C, 1.14 / 1.26 V (e-) | at most 100 | 9.4 / 9.4 | 9.4 / 3.1 | 9.4 / 3.1 | extracted | met |
-| Phase margin, Cdet 20 / 100 fF (deg) | at least 55 | 97.6 / 88.6 | 87.1 / 72.6 | 100.9 / 90.2 | extracted | met |
-| Supply current (uA) | at most 12 | 4.89 | | | extracted | met |
+| ENC, Cdet 100 fF (e- rms) | at most 150 | 121.9 | 104.1 | 133.9 | extracted | met |
+| Threshold dispersion after trim (e- rms) | at most 80 | 32.2 | | | extracted | met |
+| Time walk, 1.5 to 20 ke- at 1 ke- (ns) | at most 25 | 20.0 | 16.8 | 22.4 | extracted | met |
+| Threshold shift, 10 nA at 85 C, 1.14 / 1.26 V (e-) | at most 100 | 9.4 / 15.6 | 3.1 / 9.4 | 9.4 / 3.1 | extracted | met |
+| Phase margin, Cdet 20 / 100 fF (deg) | at least 55 | 96.1 / 93.3 | 92.9 / 90.9 | 99.6 / 95.1 | extracted | met |
+| Supply current (uA) | at most 12 | 5.54 | | | extracted | met |
 | Hit counting errors | 0 | 0 | 0 | 0 | extracted | met |
-| Settling after the supply ramp (us) | at most 200 | 81.6 | 77.4 | 98.1 | extracted | met |
-| Model ToT error at 10 ke- (%) | at most 10 | 4.03 | 2.91 | 3.13 | model against extracted | met |
+| Settling after the supply ramp, loaded column (us) | at most 200 | 130.1 | 165.4 | 196.4 | extracted | met |
+| Model ToT error at 10 ke- (%) | at most 10 | 7.62 | 12.19 | 6.77 | model against extracted | missed at ss_cold, pending |
 | Trim logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | met |
 | Trim logic setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 17.57 / 0.092 | | | routed | met |
 | Trim logic routing violations | 0 | 0 | | | routed | met |
-| HIT firings on a 10 mV step of the pixel's supply | 0 | 0 | 0 | 0 | extracted | met (project row) |
+| Preamplifier current, foot / far pixel (uA) | 3.6 to 4.4 | 3.97 / 3.80 | 3.98 / 3.78 | 3.94 / 3.79 | extracted | met (project row) |
+| Time walk at ss, 1.14 V and 85 C (ns) | at most 25 | | 24.07 | | extracted | met (project row) |
+| Time walk, far pixel (ns) | at most 25 | 21.1 | 17.8 | 24.0 | extracted | met (project row) |
+| Settling after the supply ramp, far pixel (us) | at most 200 | 165.4 | 184.3 | 188.4 | extracted | met (project row) |
+| HIT firings on 10 mV steps of the pixel's VDD, and of its VSS with the sensor's return | 0 | 0 | 0 | 0 | extracted | met (project row) |
+| HIT firings of a quiet pixel on 20 and 100 ke- in its neighbour | 0 | 0 | 0 | 0 | two extracted | met (project row) |
 | Test charge against the nominal (%) | at most 2 | 0.01 | 0.03 | 0.01 | extracted wiring | met (project row) |
-| Threshold dispersion before trim (e- rms) | printed | 295.7 | | | extracted | |
-| Trim DAC half range (e-) | printed | 1255 | | | extracted | 4.2 sigma of the untrimmed spread |
-| ENC stretch (e- rms) | 100 | 121.5 | 110.7 | 134.0 | extracted | missed, gates nothing |
-| Stable threshold (e-) | 600 | 817 | 766 | 877 | model and extracted ENC | missed, gates nothing |
+| Threshold dispersion before trim (e- rms) | printed | 343.2 | | | extracted | |
+| Trim DAC half range (e-) | printed | 1302 | | | extracted | 3.8 sigma of the untrimmed spread |
+| ENC stretch (e- rms) | 100 | 121.9 | 104.1 | 133.9 | extracted | missed, gates nothing |
+| Stable threshold (e-) | 600 | 819 | 735 | 877 | model and extracted ENC | missed, gates nothing |
 
 `signoff` labels the pixel rows "on the schematic", because `pixel_bias`
 (the column) is simulated from its schematic. Every pixel bench ran on the
 extracted pixel: each command bench prints `pixel_extracted = 1`, and each
-deck's netlist holds the pixel "extracted by Magic". `signoff run
-signoff/pixel_layout.toml` gave SIGNOFF PASS on commit c1ce1ea, with zero DRC
-errors, an LVS match and the ENC row on the drawn pixel alone.
+deck's netlist holds the pixel "extracted by Magic". The same `make
+signoff` gave SIGNOFF PASS for `signoff/pixel_layout.toml`, with zero DRC
+errors, an LVS match and the ENC row on the drawn pixel alone, and SIGNOFF
+OPEN for `signoff/pixel.toml`, whose open items are the model row at
+ss_cold and the fault that leans on it, both listed in `signoff/pending`.
+The two other planted faults were caught.
+
+The bench `current` reads the preamplifier's current from the drain
+current of its load device in the extracted netlist, and prints the
+column's own current (15.6 uA at the foot, including the bench's bias
+currents). The supply-step row steps
+the pixel's VDD, and its VSS together with the sensor's return, by 10 mV
+either way in 1 ns, with the column's lines and INJ held. Of the 20 mV
+steps only a fall of VDD fires, at every corner, because the feedback tail
+follows a lasting offset between the pixel's supply and the column's. A
+step of the pixel's VSS against a held sensor return is signal, and
+1.50 to 1.55 mV of it reaches 1 ke- (`vss_return_step_1ke_mv`), which is the
+integrator's budget for ground steps between the sensor and the pixel. In
+the neighbour row, VFBK, VREF and VTH at the quiet pixel moved by at most
+42, 22 and 24 uV over the three corners. At the global setting that gives
+a pixel at the foot 1 ke-, the far pixel's threshold lies between 1000 and 1009 e- at every
+corner (`walk`, `threshold_at_foot_dvth_e`).
 
 The test charge counts the 0.29 fF that the drawn INJ wiring adds between
-INJ and IN. Before that wiring was cut and counted, the test charge was 12%
-above the nominal, and the ENC figures of earlier runs (109.7, 100.3 and
-119.7 e-) read low by that much (`doc/design_notes.rst`).
-
-The leakage shift is found to 10 e- at each of its two thresholds, at 85 C
-and at 1.14 and 1.26 V for each process. The supply-step row is the
-project's own: HIT must stay low at a 1 ke- threshold while the pixel's VDD
-steps 10 mV either way with the column held. A 20 mV downward step still
-fires at tt and ff_hot, because the feedback tail follows a lasting offset
-between the two supplies (`doc/design_notes.rst`).
+INJ and IN. The leakage shift is found to 10 e- at each of its two
+thresholds, at 85 C and at 1.14 and 1.26 V for each process.
 
 The crossing corners (ss and ff at 1.14 V and 85 C, and the passives against
-the opposite transistors) are recorded in `doc/crossings.rst`. All rows held
-there, on the pixel before the INJ rerouting, except the time walk at ss,
-1.14 V and 85 C, now 29.5 ns on the drawn pixel, which is listed in
-`signoff/pending`.
+the opposite transistors) are recorded in `doc/crossings.rst`.
 
-The block benches are not rows of the sign-off. `make blocks` runs them on
-the blocks' schematics at the three corners (50 s on 8 cores, commit
-67a38e1), and gave these figures.
+The block benches are not rows of the sign-off. They run on the blocks'
+schematics at the three corners (`signoff sim -j 3 signoff/pixel.toml
+precomp_block feedback_block comparator_block --corner tt,ss_cold,ff_hot`,
+commit 6c0d7bb), and gave these figures.
 
 | Block figure | Target | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Feedback low-pass time constant, 0 / 10 nA (us) | at least 10 | 36.8 / 22.9 | 32.6 / 19.7 | 30.6 / 20.2 |
-| Baseline shift with 10 nA (mV) | about 30 | 48.8 | 41.6 | 57.6 |
+| Feedback low-pass time constant, 0 / 10 nA (us) | at least 10 | 36.6 / 22.5 | 32.3 / 19.3 | 30.3 / 19.7 |
+| Baseline shift with 10 nA (mV) | about 30 | 48.8 | 41.5 | 57.6 |
 | Current sourced into IN with 10 nA drawn out (nA) | +10 | +10.0 | +10.0 | +10.0 |
-| ToT(10 ke-), 0 / 10 nA (ns) | about 110 / 160 | 152 / 204 | 160 / 233 | 162 / 219 |
-| Precomparator high-pass time constant (us) | 20 to 60 | 43.3 | 37.5 | 43.4 |
-| Precomparator differential gain | 2 to 4 | 2.62 | 2.42 | 2.67 |
-| Undershoot at INP after 20 ke- (mV) | at most 5 | 0.15 | 0.12 | 0.19 |
-| Tail margin, precomparator / comparator (V) | at least 0.1 | 0.52 / 0.37 | 0.44 / 0.14 | 0.60 / 0.61 |
-| Comparator delay at 10 mV overdrive (ns) | at most 10 | 17.7 | 18.4 | 16.7 |
-| Comparator delay difference, 10 to 100 mV (ns) | at most 10 | 12.2 | 12.2 | 11.5 |
+| ToT(10 ke-), 0 / 10 nA (ns) | about 110 / 160 | 153 / 203 | 161 / 234 | 164 / 219 |
+| Precomparator high-pass time constant (us) | 20 to 60 | 24.3 | 21.2 | 25.4 |
+| Precomparator differential gain | 2 to 4 | 2.64 | 2.51 | 2.68 |
+| Undershoot at INP after 20 ke- (mV) | at most 5 | 0.25 | 0.22 | 0.30 |
+| Tail margin, precomparator / comparator (V) | at least 0.1 | 0.51 / 0.35 | 0.43 / 0.13 | 0.59 / 0.59 |
+| Comparator delay at 10 mV overdrive (ns) | at most 10 | 13.6 | 14.1 | 12.7 |
+| Comparator delay difference, 10 to 100 mV (ns) | at most 10 | 9.5 | 9.6 | 8.9 |
+| Comparator switching point against the mirror's balance (mV of input) | near 0 | -0.01 | 0.98 | -1.03 |
 
-The comparator misses its delay targets and the feedback its ToT and
+The comparator misses its delay target and the feedback its ToT and
 baseline-shift targets. These are design targets below the specification's
 rows, and `doc/design_notes.rst` gives the trade-offs.
 
@@ -222,9 +232,11 @@ from its extraction, and prints the model's and the drawn pixel's ToT from 2
 to 20 ke-, `tot_error_pct` at 10 ke-, the ENC and `stable_threshold_e`. The
 datasheet lists the parameters and how each is found. The planted fault
 `wide_feedback_tail` widens the feedback tail of the schematic, which moves
-the model's discharge but not the drawn pixel. The row then failed at every
-corner in the faults check of the CI run on aa39015 (33.5% at tt in an
-earlier run on a patched copy of commit c1b957e).
+the model's discharge but not the drawn pixel. The row failed at every
+corner under that fault in the CI run on aa39015. Since the circuits of the
+column, the model is 12.2% short of the drawn pixel at ss_cold at 10 ke-
+(7.6% at tt and 6.8% at ff_hot, run on commit 6c0d7bb), so the row and the
+fault stand in `signoff/pending` until the model is refitted.
 
 ## Layout
 
@@ -233,7 +245,9 @@ earlier run on a patched copy of commit c1b957e).
 `make layout` draws the pixel into `build/layout/pixel.gds` from one Magic
 script a block (`layout/*.tcl`) and `layout/pixel.tcl`, which places the
 blocks and Cinj and wires them on Metal3 and Metal4. The MIM capacitors (Cf,
-Cc, the low pass and the VBP_FB decoupling) sit over the devices. The pixel
+Cc, the low pass, the filters of VBP_CSA and VBP_FB to VDD and of the
+cascode gate and the baseline to VSS) sit over the devices, and a VSS plane
+on TopMetal1 covers the precomparator. The pixel
 is 53.9 um x 30.25 um (1630 um2, against a target of 50 um x 30 um), with
 zero DRC errors in the kit's KLayout deck and an LVS match in
 `signoff/pixel_layout.toml`. The precomparator pair, the comparator pair and
@@ -242,15 +256,16 @@ HIT at the bottom right and the trim lines at the top. The column lines
 (VTH and the ten bias lines) run the full height on Metal4.
 
 The wiring capacitance of the main nets, summed from the netlist that
-`signoff run signoff/pixel_layout.toml` extracted on commit 80e587e, is:
+`signoff extract signoff/pixel_layout.toml pixel` extracted on commit
+6c0d7bb, is:
 
 | Net | Extracted wiring (fF) |
 |---|---|
-| IN | 5.64 (0.29 of it to INJ, 0.45 to OUT and the preamplifier's drain) |
-| OUT | 9.8 |
-| OUTP, OUTN | 12.0, 11.1 |
-| HIT | 1.0 |
-| INJ | 1.77 |
+| IN | 5.73 (0.29 of it to INJ, 0.46 to OUT and the preamplifier's drain) |
+| OUT | 10.4 |
+| OUTP, OUTN | 12.4, 11.7 |
+| HIT | 0.9 |
+| INJ | 1.78 |
 
 INJ reaches Cinj on Metal5 with a VSS guard along IN, and the 0.29 fF that
 remains between INJ and IN is counted into the benches' Cinj, so the test
@@ -350,9 +365,10 @@ pixel still sees its own device's gate voltage.
 
 ## Status
 
-Every part of the specification is built. Every locked row is met at every
-corner, except the two stretch rows (ENC 100 e-, stable threshold 600 e-),
-which are printed and gate nothing. `signoff/pending` lists one case outside
-the locked corners: the time walk at ss, 1.14 V and 85 C is 29.5 ns on the
-drawn pixel, and the comparator's second stage is still to be redesigned for
-it.
+Every part of the specification is built, and the pixel now works in a
+column of 256 with its neighbours. Every locked row is met at every corner
+except the model's ToT error at ss_cold (12.2% against 10%), which the
+circuits of the column moved and which stands in `signoff/pending` until
+the model is refitted over its range. The two stretch rows (ENC 100 e-,
+stable threshold 600 e-) are printed and gate nothing. The tile with its
+bump landing, its rails and the 2 x 2 array is planned and not drawn yet.
