@@ -39,18 +39,16 @@ extracted pixel, and the block benches on the blocks' schematics.
 Results
 -------
 
-All figures come from one ``make crossings`` on commit 0dd18e6, except the
-walk, which came from ``signoff sim signoff/crossings.toml walk`` on the same
-circuits, and the phase margins at ss_cold_bcs, which were measured again
-after the loop bench learned to wrap its phase (the first run printed 442 and
-424 degrees there). A figure outside its limit or target is marked "missed".
-
-These runs predate the rerouting of INJ, which cut its wiring coupling into
-IN from 0.62 to 0.29 fF, and the count of that coupling into the bench's Cinj
-(design notes, "Test charge coupled into IN by the INJ wiring"). Their test
-charge was about 12% above the nominal, so their ENC figures read about 12%
-low and their thresholds about 12% high in electrons. Only the walk at
-ss_hot_low was run again afterwards, at commit 654e888: 29.5 ns.
+All figures come from one ``make crossings`` on commit e437d51, whose
+circuits and layout are those of the results in the README (commit
+6c0d7bb). The pixel benches ran on the drawn and extracted pixel at the end
+of 14 mm of column line, and ``startup``, ``supply`` and ``current`` with the
+other 255 pixels on every line. The block benches ran on the blocks'
+schematics. A figure outside its limit or target is marked "missed". The
+first ``signoff sim`` of the target ended with an error status because rows
+were missed, so the trim run of the same target was started by hand
+(``signoff sim -j 8 --out build/signoff/trim_cold signoff/pixel.toml trim
+--corner ss_cold``).
 
 .. list-table::
    :header-rows: 1
@@ -63,122 +61,162 @@ ss_hot_low was run again afterwards, at commit 654e888: 29.5 ns.
      - ff_hot_wcs
    * - ``walk``, time walk (ns)
      - at most 25
-     - 28.9, missed
-     - 23.6
-     - 21.8
-     - 23.9
+     - 24.1
+     - 22.7
+     - 16.3
+     - 22.7
+   * - ``walk``, time walk of the far pixel (ns)
+     - at most 25
+     - 25.95, missed
+     - 24.0
+     - 17.2
+     - 24.0
    * - ``noise``, ENC at 100 fF (e- rms)
      - at most 150
-     - 119.4
-     - 120.2
-     - 98.1
-     - 124.2
+     - 129.8
+     - 134.3
+     - 102.3
+     - 135.9
    * - ``loop``, phase margin at 20 / 100 fF (deg)
      - at least 55
-     - 96.7 / 88.8
-     - 100.6 / 89.7
-     - 82.3 / 64.0
-     - 99.4 / 93.6
-   * - ``startup``, settling time (us)
+     - 98.4 / 99.9
+     - 99.8 / 95.6
+     - 93.8 / 88.1
+     - 96.8 / 95.7
+   * - ``current``, supply current (uA)
+     - at most 12
+     - 5.49
+     - 5.50
+     - 5.49
+     - 5.55
+   * - ``current``, preamplifier current, foot / far pixel (uA)
+     - 3.6 to 4.4
+     - 3.95 / 3.79
+     - 3.93 / 3.78
+     - 3.99 / 3.79
+     - 3.94 / 3.78
+   * - ``startup``, settling time, foot / far pixel (us)
      - at most 200
-     - 97.9
-     - 90.6
-     - 71.8
-     - 123.4
+     - 164.0 / 222.0, missed
+     - 186.1 / 177.3
+     - 168.2 / 176.5
+     - 235.1 / 227.2, missed
    * - ``function``, counting errors
      - 0
      - 0
      - 0
      - 0
      - 0
-   * - ``supply``, false hits at 10 mV / 20 mV
-     - 0 at 10 mV
-     - 0 / 1
-     - 0 / 1
-     - 0 / 0
-     - 0 / 1
+   * - ``supply``, false hits at 10 mV
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - ``feedback_block``, low-pass time constant, 0 / 10 nA (us)
      - at least 10
-     - 42.4 / 24.5
-     - 30.4 / 20.1
-     - 29.9 / 18.9
-     - 34.1 / 22.1
+     - 42.1 / 24.1
+     - 30.2 / 19.6
+     - 29.6 / 18.5
+     - 33.9 / 21.7
    * - ``feedback_block``, baseline shift with 10 nA (mV)
      - about 30
      - 60.5
      - 57.7
-     - 40.7
+     - 40.6
      - 57.6
    * - ``feedback_block``, ToT(10 ke-), 0 / 10 nA (ns)
      - about 110 / 160
-     - 218 / 319
-     - 163 / 221
-     - 135 / 187
-     - 171 / 228
+     - 226 / 330
+     - 166 / 221
+     - 134 / 185
+     - 174 / 229
    * - ``precomp_block``, high-pass time constant (us)
      - 20 to 60
-     - 54.8
-     - 43.0
-     - 32.1
-     - 50.9
+     - 30.9
+     - 25.2
+     - 18.1, missed
+     - 29.7
    * - ``precomp_block``, differential gain
      - 2 to 4
-     - 2.07
-     - 2.65
-     - 2.42
+     - 2.26
      - 2.66
+     - 2.51
+     - 2.68
    * - ``precomp_block``, tail margin, precomparator / comparator (V)
      - at least 0.1
-     - 0.43 / 0.22
-     - 0.50 / 0.49
-     - 0.44 / 0.14
-     - 0.60 / 0.61
+     - 0.42 / 0.20
+     - 0.49 / 0.47
+     - 0.43 / 0.13
+     - 0.59 / 0.59
    * - ``precomp_block``, undershoot after 20 ke- (mV)
      - at most 5
-     - 0.12
-     - 0.18
-     - 0.14
-     - 0.15
+     - 0.22
+     - 0.31
+     - 0.25
+     - 0.25
    * - ``comparator_block``, delay at 10 / 100 mV overdrive (ns)
      - at most 10 at 10 mV
-     - 21.1 / 6.4, missed
-     - 16.7 / 5.2, missed
-     - 18.3 / 6.2, missed
-     - 16.7 / 5.1, missed
+     - 16.0 / 4.8, missed
+     - 12.7 / 3.9, missed
+     - failed to run
+     - 12.8 / 3.9, missed
+   * - ``comparator_block``, switching point against the balance (mV)
+     - near 0
+     - 0.10
+     - -0.95
+     - failed to run
+     - -1.03
+
+The ``comparator_block`` run at ss_cold_bcs stopped with a timestep too
+small on the comparator's master at the foot (``vbp_cmp_foot``), so it gave
+no figure there.
 
 Trim range at ss_cold
 ---------------------
 
 The trim step referred to the input shrinks in the cold while the offsets
-do not, so the trim bench ran all 30 mismatch samples at ss_cold
-(``signoff sim signoff/pixel.toml trim --corner ss_cold`` in the same
-``make crossings``), each with its thresholds at codes 0 and 31, on the drawn
-and extracted pixel.
+do not, so the trim bench ran all 30 mismatch samples at ss_cold, each
+with its thresholds at codes 0 and 31, on the drawn and extracted pixel.
+Sample 3 stopped: Newton found no operating point for one of its runs,
+also with HIT set high and low as a starting guess, and the bench refuses a
+transient operating point. The figures below are over the other 29
+samples, from their printed values.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - ss_cold, 30 samples
+     - ss_cold, 29 of 30 samples
    * - Threshold dispersion before trim (e- rms)
-     - 282.0
+     - 366.4
    * - Half range, mean of codes 0 and 31 about code 16 (e-)
-     - 947.0
+     - 1075.2
    * - Half range over the untrimmed spread (sigma)
-     - 3.36, at least 3 required at -40 C
+     - 2.93, missed (at least 3 at -40 C)
    * - Threshold dispersion after trim (e- rms)
-     - 24.3, at most 80
+     - 26.4, at most 80
 
 Cases found and their fate
 --------------------------
 
-The precomparator pair left saturation at ss_hot_low in the first run of
-these corners, with a gain of 1.17 and a walk of 27.0 ns on the schematic.
-VREF was raised by about 75 mV through the VBR master, which mended the gain
-(``doc/design_notes.rst``, precomparator). The walk at ss_hot_low still
-misses its limit after three recorded changes, and the case is listed in
-``signoff/pending`` with its best figure. The comparator's delay at 10 mV of
-overdrive misses its design target at every corner, as it does at the locked
-corners, and the walk row is what binds it. The ToT and baseline-shift
-targets of the feedback are missed as at the locked corners, for the reasons
-in the design notes.
+Earlier runs of these corners found the precomparator pair out of
+saturation at ss_hot_low (mended by raising VREF through the VBR master)
+and a walk of 29.5 ns there. The redrawn comparator and the mended
+preamplifier bias bring that walk to 24.1 ns, and it is now a project row
+of ``signoff/pixel.toml`` (``time_walk_hot_low``).
+
+Three cases of this run are listed in ``signoff/pending``. The trim range
+covers 2.93 sigma of the untrimmed spread at ss_cold, against 3 at -40 C,
+because the untrimmed spread grew with the filters of this step (343 e- at
+tt, 296 e- before). The start-up on
+the loaded column takes 235 us at ff_hot_wcs (227 us at the far pixel) and
+222 us for the far pixel at ss_hot_low. The far pixel's walk at ss_hot_low
+is 25.95 ns. Both sit close to their limits at the locked corners too (up to
+196 us and 24.0 ns). The precomparator's high pass is 18.1 us at
+ss_cold_bcs, below its 20 us target since the element current was raised
+for the start-up, with an undershoot after 20 ke- still only 0.25 mV. The
+comparator's delay at 10 mV of overdrive misses its design target at every
+corner, as at the locked corners, and the walk row is what binds it. The
+ToT and baseline-shift targets of the feedback are missed as at the locked
+corners, for the reasons in the design notes.

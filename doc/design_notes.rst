@@ -132,7 +132,8 @@ False hits on a step of the pixel's supply
    column master drives VBP_CSA through about 25 kOhm, so the local
    capacitor held the load's VGS for only about 10 ns. The load current then
    moved by about 10%, which the preamplifier answers like a charge of
-   2 to 3 ke-. A 0.15u/20u PMOS held on by VSS (about 11 MOhm) now sits in
+   2 to 3 ke-. A high-resistance element (first a 0.15u/20u PMOS held on by
+   VSS, later an NMOS, see "Series filter element off at ss") sits in
    series with VBP_CSA and with VBP_FB, in front of the local capacitors, so
    the currents follow a supply step over microseconds, as slowly as a
    leakage change. ``supply`` then shows no firing for 10 mV either way at
@@ -254,6 +255,16 @@ Hold timed from a loaded line
    The hold's timer mirrored VBP_DAC, which carries about 50 pF in a column,
    so it would run for milliseconds. It is now timed by a master of its own
    (``ib_hold``, 2.5 nA), which nothing in the column loads.
+
+Gate leakage of the decoupling on column lines
+   The 2u/2u PMOS decoupling of VBP_PC, VBP_CMP and VBP_DAC in each pixel
+   leaks about 76 pA at ff_hot (0.6 V across the oxide, the kit's figure
+   scaled from a 5u/5u device), about 19 nA from a column of 256. Against
+   the drivers' 0.8, 2 and 0.77 uA this moves each line by 1 to 3% of its
+   current, which the drivers keep well inside the trim and current
+   budgets. These lines are driven nodes, not high-impedance ones, so the
+   capacitors stay MOS devices. The column runs carry this leakage in the
+   255 copies of the pixel, and the share above is a hand estimate.
 
 Rail widths and the far pixel's drop
    256 pixels draw about 1.25 mA through each rail. The tile's VDD and VSS
