@@ -327,11 +327,11 @@ foot's, where the bias lines are made.
      - A
    * - Model ToT error at 10 ke- (%)
      - at most 10
-     - 7.62
-     - 12.19, missed
-     - 6.77
+     - 3.31
+     - 7.52
+     - 2.80
      - model against drawn
-     - A
+     - D
    * - Stable threshold (e-), stretch
      - 600
      - 819
@@ -341,10 +341,10 @@ foot's, where the bias lines are made.
      - A
    * - Threshold shift 5 us after 20 ke- (e-)
      - design budget 200
-     - 106
-     - 123
-     - 112
-     - drawn, earlier circuits
+     - 121
+     - 130
+     - 128
+     - drawn
      - E
    * - Trim logic failures, unknown outputs after reset
      - 0, 0
@@ -372,22 +372,24 @@ The runs:
 
 * A: ``make signoff`` at commit 6c0d7bb, both configurations, 21 min 22 s
   on 8 cores.
-* E: ``signoff sim signoff/pixel.toml recovery`` at commit 654e888, on the
-  circuits before the pixel's column was built (the precomparator's high
-  pass was then about 40 us, now about 20 us).
+* D: ``signoff sim signoff/pixel.toml model`` at the three corners, on the
+  circuits of run A, with the pixel timed at its own 1 ke- setting.
+* E: ``signoff sim signoff/pixel.toml recovery`` at the three corners, on
+  the circuits of run A.
 
 The ENC misses the specification's stretch figure of 100 e- at every
 corner, and the stable threshold its stretch figure of 600 e-. Neither
-gates a release. The model's ToT error at ss_cold misses its limit since
-the circuits of the column changed, and stands in ``signoff/pending`` until
-the model is refitted over its whole range.
+gates a release.
 
 Curves
 ------
 
-The curves are drawn by ``doc/curves.py`` from the run folders that
-``make curves`` leaves, and the layout by ``layout/plot.py`` through
-``make layout-png``. They come from runs B to E of the results.
+The curves are drawn by ``doc/curves.py`` from the run folders that the
+runs of ``make curves`` leave, and the layout by ``layout/plot.py`` through
+``make layout-png``. They come from runs A, D and E of the results and from
+the ENC run named below, all on the circuits of run A. The target stops
+after its model run while a row of that run is missed, so its runs were
+started one by one with the same commands.
 
 ToT against charge
 ~~~~~~~~~~~~~~~~~~
@@ -396,9 +398,10 @@ ToT against charge
 
    ToT against charge, drawn pixel (solid) and model (dashed)
 
-The model follows the drawn pixel within 3 to 4% at 10 ke- and within 6%
-at 20 ke-, but falls 17 to 19% short at 2 ke-, where the precomparator's lag
-after a small pulse is longer than its small-signal pole (`Model`_).
+Both are timed at their own 1 ke- setting. The model follows the drawn
+pixel within 3 to 8% at 10 ke- and within 5 to 9% at 20 ke-, but falls 11
+to 13% short at 2 ke-, where the precomparator's lag after a small pulse is
+longer than its small-signal pole (`Model`_).
 
 S-curves and the stable threshold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -412,11 +415,11 @@ from the model's threshold and the ENC of the drawn pixel through an error
 function, 0.5 erfc((T - Q) / (sqrt(2) ENC)). The stable threshold is the
 lowest mean threshold at which a pixel 3 x 80 e- below the mean still fires
 on noise with a probability under 1e-6 per 25 ns, that is the S-curve at zero
-charge. It is 240 e- plus 4.75 times the ENC: 817, 766 and 877 e- at tt,
+charge. It is 240 e- plus 4.75 times the ENC: 819, 735 and 877 e- at tt,
 ss_cold and ff_hot, above the specification's stretch figure of 600 e-.
-Note that the model reaches 1 ke- at a lower dVTH than the drawn pixel (7.7
-against 9.9 mV at tt), so the dVTH that it gives for the stable threshold
-(6.2 mV at tt) sits about 2 mV low for the pixel.
+Note that the model reaches 1 ke- at a lower dVTH than the drawn pixel (9.1
+against 11.0 mV at tt), so the dVTH that it gives for the stable threshold
+sits about 2 mV low for the pixel.
 
 Threshold distribution before and after trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -428,11 +431,12 @@ Threshold distribution before and after trim
 Each of 30 fixed-seed mismatch samples of the drawn pixel at tt was searched
 for its untrimmed threshold (code 16), its thresholds at codes 0 and 31, its
 code for 1 ke- and its trimmed threshold, each to 10 e-. The untrimmed spread
-is 295.7 e- rms and the trimmed spread 30.7 e- rms, against the
-specification's 80 e-. The trim's half range is 1255 e-, 4.2 times the
-untrimmed spread, so one step is 81 e-, and its quantisation alone gives
-about 23 e- rms. These figures come from ``signoff sim -j 4
-signoff/pixel.toml trim --corner tt --samples 30`` at commit 654e888.
+is 343.2 e- rms and the trimmed spread 32.2 e- rms, against the
+specification's 80 e-. The trim's half range is 1302 e-, 3.8 times the
+untrimmed spread, so one step is 84 e-, and its quantisation alone gives
+about 24 e- rms. These figures come from run A, and the picture from
+``signoff sim -j 8 signoff/pixel.toml trim --corner tt --samples 30`` on
+the same circuits, which gave the same figures.
 
 ENC against detector capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -441,10 +445,12 @@ ENC against detector capacitance
 
    ENC against Cdet, drawn pixel
 
-The ENC grows by 0.20 to 0.24 e- per fF of detector capacitance. At zero
-Cdet 88 to 114 e- remain, mostly the feedback's parallel noise, which does
+The ENC grows by 0.15 to 0.22 e- per fF of detector capacitance. At zero
+Cdet 92 to 115 e- remain, mostly the feedback's parallel noise, which does
 not fall with Cdet. The specification's 150 e- applies at 100 fF, and at
-200 fF the ENC reaches 159 e- at ff_hot.
+200 fF the ENC reaches 158 e- at ff_hot. The figures come from ``signoff sim
+-j 8 signoff/pixel.toml noise --corner tt,ss_cold,ff_hot --at
+cdet=0f,50f,100f,150f,200f`` on the circuits of run A.
 
 .. list-table::
    :header-rows: 1
@@ -456,23 +462,23 @@ not fall with Cdet. The specification's 150 e- applies at 100 fF, and at
      - 150
      - 200
    * - ENC at tt (e- rms)
-     - 103.9
-     - 111.3
-     - 121.5
-     - 132.6
-     - 144.0
+     - 106.3
+     - 112.6
+     - 121.9
+     - 132.1
+     - 142.7
    * - ENC at ss_cold (e- rms)
-     - 88.2
-     - 98.3
-     - 110.7
-     - 123.4
-     - 136.2
+     - 91.6
+     - 96.6
+     - 104.1
+     - 112.5
+     - 121.4
    * - ENC at ff_hot (e- rms)
-     - 114.1
-     - 122.6
-     - 134.0
-     - 146.2
-     - 158.8
+     - 115.0
+     - 122.8
+     - 133.9
+     - 145.9
+     - 158.2
 
 Recovery after a large hit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -484,10 +490,10 @@ Recovery after a large hit
 A large hit raises the threshold that the hits after it see. The
 precomparator's high pass undershoots when OUT returns, and the feedback's
 low-pass node drifts while OUT is high. After 20 ke- the shift of a 1 ke-
-threshold is largest near 5 us, 106 to 123 e-, within the 200 e- that the
-design allows 5 us after such a hit. It is still 102 to 110 e- at 10 us, and
-by 50 us the threshold sits about 20 e- below its value with no hit. A 2 ke-
-hit 5 us after the large one is 7 to 8% shorter than with no hit before it.
+threshold is largest near 5 us, 121 to 130 e-, within the 200 e- that the
+design allows 5 us after such a hit. It is still 102 to 103 e- at 10 us, and
+by 50 us the threshold sits 21 to 27 e- below its value with no hit. A 2 ke-
+hit 5 us after the large one is 8 to 9% shorter than with no hit before it.
 
 .. list-table::
    :header-rows: 1
@@ -499,36 +505,36 @@ hit 5 us after the large one is 7 to 8% shorter than with no hit before it.
      - 20
      - 50
    * - Shift at tt (e-)
-     - 72
-     - 106
-     - 102
-     - 44
-     - -20
-   * - Shift at ss_cold (e-)
-     - 72
-     - 123
-     - 110
-     - 42
-     - -21
-   * - Shift at ff_hot (e-)
      - 78
-     - 112
-     - 102
-     - 33
+     - 121
+     - 103
+     - 34
      - -21
-   * - ToT of 2 ke- at tt (ns), 92.2 with no hit
-     - 87.6
-     - 85.2
-     - 85.7
-     - 89.2
-     - 93.2
+   * - Shift at ss_cold (e-)
+     - 78
+     - 130
+     - 103
+     - 24
+     - -22
+   * - Shift at ff_hot (e-)
+     - 84
+     - 128
+     - 102
+     - 23
+     - -27
+   * - ToT of 2 ke- at tt (ns), 99.2 with no hit
+     - 93.6
+     - 90.9
+     - 92.1
+     - 96.8
+     - 100.7
 
 The ``recovery`` bench sets dVTH for a 1 ke- threshold at its corner, finds
 the threshold of a test charge injected 2 to 50 us after 20 ke- to 10 e-, and
 subtracts the threshold found in the same testbench with no hit before it.
 INJ rests high, and both charges are 1 ns falling edges. The figures come
-from ``signoff sim -j 2 signoff/pixel.toml recovery --corner
-tt,ss_cold,ff_hot`` at commit 654e888, with no leakage.
+from ``signoff sim -j 8 signoff/pixel.toml recovery --corner
+tt,ss_cold,ff_hot`` on the circuits of run A (run E), with no leakage.
 
 Layout
 ~~~~~~
@@ -541,8 +547,10 @@ The pixel is drawn in Magic from the kit's device generators and cap_cmim,
 with zero DRC errors and an LVS match. The MIM capacitors sit over the
 devices. IN enters at the bottom left, away from HIT at the bottom right and
 from the trim lines at the top, and the column lines run the full height on
-Metal4. The pixel does not tile yet: the DAC's VDD rail and the trim pins
-reach its top edge in Metal2.
+Metal4. A VSS plane on TopMetal1 covers the precomparator, and the filter
+capacitors of the cascode gate and the baseline sit along the top edge. The
+pixel does not tile yet: the DAC's VDD rail and the trim pins reach its top
+edge in Metal2.
 
 Model
 -----
@@ -563,7 +571,7 @@ the current drawn out is the test charge, dVTH as a voltage, and HIT.
 
 The ``model`` bench takes every parameter from block simulations at the
 corner, with the drawn pixel's wiring capacitance read from its extraction,
-and never from the pixel's own ToT.
+and never from the pixel's own ToT. The values below come from run D.
 
 .. list-table::
    :header-rows: 1
@@ -577,61 +585,62 @@ and never from the pixel's own ToT.
    * - ``cf`` (fF)
      - Charge per volt that the DC discharge law removes along the
        preamplifier's own 10 ke- pulse, from its peak to 10% of it
-     - 5.37
-     - 5.96
-     - 5.14
+     - 5.57
+     - 6.11
+     - 5.38
    * - ``tau_rise`` (ns)
      - Fit of the preamplifier's transimpedance with 100 fF on IN
+     - 10.3
+     - 8.4
      - 12.0
-     - 18.3
-     - 13.2
    * - ``i_discharge`` (nA)
      - Fit of a DC sweep of the feedback's current against OUT - VFBK,
        with IN and the low-pass node held at rest
-     - 15.0
+     - 14.9
      - 12.6
-     - 15.1
+     - 15.0
    * - ``v_width`` (mV)
      - The same fit
      - 129
      - 92
-     - 149
+     - 148
    * - ``gain``
      - Precomparator's gain from OUT to OUTP - OUTN at 1 MHz
-     - 1.77
-     - 1.58
-     - 1.78
+     - 1.76
+     - 1.66
+     - 1.76
    * - ``tau_precomparator`` (ns)
      - One-pole fit of the same gain up to 30 MHz
-     - 12.9
-     - 10.2
+     - 13.0
+     - 10.4
      - 15.0
    * - ``v_threshold`` (mV)
      - OUT ramps at 100 and 50 mV/us through the precomparator, DAC and
        comparator, extrapolated to zero rate
-     - 1.3
-     - 2.3
-     - -2.0
+     - -0.5
+     - 0.4
+     - -3.0
    * - ``threshold_per_dvth``
      - The same ramps at two dVTH
-     - 1.57
-     - 1.54
-     - 1.67
+     - 1.58
+     - 1.55
+     - 1.65
    * - ``v_linear`` (mV)
      - Fit of the comparator's delays at 10 and 100 mV of overdrive
-     - 69.7
-     - 61.9
-     - 72.1
+     - 59.1
+     - 52.8
+     - 62.0
    * - ``tau_on``, ``tau_off`` (ns)
      - The same fit, rising and falling
-     - 10.4, 12.5
-     - 10.8, 12.4
-     - 9.8, 12.5
+     - 7.7, 16.3
+     - 7.9, 16.5
+     - 7.3, 16.3
 
-The model's ToT at 10 ke- is 3 to 4% short of the drawn pixel's at every
-corner. It does not model the leakage, the trim code, the high pass or the
-noise. It fires at a dVTH about 2 mV lower than the drawn pixel for the same
-threshold, and its 2 ke- ToT is 17 to 19% short at its own 1 ke- setting,
+The model's ToT at 10 ke- is 3 to 8% short of the drawn pixel's, each at
+its own 1 ke- setting (run D). It does not model the leakage, the trim
+code, the high pass or the noise. It fires at a dVTH about 2 mV lower than
+the drawn pixel for the same threshold, and its 2 ke- ToT is 11 to 13%
+short,
 because the drawn pixel's precomparator lags a small pulse by more than the
 one pole fitted to the precomparator block.
 

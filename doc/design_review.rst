@@ -207,10 +207,12 @@ Findings of the review of the drawn pixel and of the plan for its column
 
 A review of the drawn pixel and a review of the plan for the pixel in its
 column (a column of 256 at a 55 um pitch, 14 mm) worked their cases on the
-extracted netlist and by arithmetic. Findings 21 and 24 (the model's range
-and a fault seen by both views) are answered in the next step of the work,
-and finding 23 (the pixel does not tile) and 22 (no bump pad) with the
-tile.
+extracted netlist and by arithmetic. Of finding 21 (the model's range),
+the model bench now times the pixel at its own 1 ke- setting, so that model
+and pixel run at the same threshold in electrons. The rest of finding 21
+and finding 24 (a fault seen by both views) are answered in the next step
+of the work, and findings 22 (no bump pad) and 23 (the pixel does not tile)
+with the tile.
 
 .. list-table::
    :header-rows: 1

@@ -446,8 +446,13 @@ def bench(figures):
     figures.add("dvth_mv", dvth * 1e3, 4)
     figures.add("model_threshold_e", threshold, 1)
 
-    # ToT of the model and of the pixel
-    pixel = Pixel(setup, "pixel", dvth=dvth)
+    # Time the pixel at its own 1 ke- setting, so that both run at the same
+    # threshold in electrons. At the model's setting the pixel sat about
+    # 200 e- lower and stayed high up to 14 ns longer.
+    pixel = Pixel(setup, "pixel")
+    pixel_dvth, pixel_threshold = pixel.tune()
+    figures.add("pixel_dvth_mv", pixel_dvth * 1e3, 4)
+    figures.add("pixel_threshold_e", pixel_threshold, 1)
     totals = []
     for charge in CHARGES:
         model_tot = model.time_over_threshold(charge, dvth)
