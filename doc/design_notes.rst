@@ -563,6 +563,24 @@ Model ToT short of the drawn pixel
    because the precomparator's lag after a pulse is longer than its
    small-signal pole, which a linear model does not follow.
 
+Model and pixel at different thresholds
+   After the circuits of the column, ``model_tot`` rose to 7.6%, 12.2% and
+   6.8% at tt, ss_cold and ff_hot in ``make signoff`` on commit 6c0d7bb.
+   The bench timed the drawn pixel at the model's 1 ke- setting (8.1 mV at
+   ss_cold), while the pixel itself needs 10.4 mV there, so the pixel ran
+   about 200 e- below 1 ke- and stayed high 10 to 14 ns longer. Scratch runs
+   at ss_cold that stiffened the filtered baseline or cascode gate,
+   tripled the comparator's load or restored the old element current moved
+   the pixel's ToT at 10 ke- by 3% at most. The bench now tunes the pixel
+   to 1 ke- at its own setting, and the errors are 3.3%, 7.5% and 2.8%
+   (``signoff sim signoff/pixel.toml model``, commit 6c0d7bb's circuits).
+
+Runs outside CI stopped by a missed row
+   ``signoff sim`` exits with an error status when a row is missed, so
+   ``make crossings`` stopped before its trim run and ``make curves`` after
+   its model run. Their remaining runs were started by hand with the
+   target's commands.
+
 Measurement code
 ----------------
 
