@@ -43,7 +43,10 @@ the model bench learned to time the pixel at its own 1 ke- setting (it
 timed the pixel at the model's setting, about 200 e- lower, and printed
 7.6, 12.2 and 6.8% in that `make signoff`). The trim figures come from 30
 fixed-seed mismatch samples at tt. A far pixel has its VDD and VSS 10 mV
-inside the foot's.
+inside the foot's. `.ci/run` on a clean clone of commit 38b3aa4 with an
+empty HOME passed in 19 min 19 s on 8 cores (353 tests, SIGNOFF PASS for
+both configurations, every planted fault caught) and gave the same
+figures, the model's included.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -77,7 +80,8 @@ extracted pixel: each command bench prints `pixel_extracted = 1`, and each
 deck's netlist holds the pixel "extracted by Magic". The same `make
 signoff` gave SIGNOFF PASS for `signoff/pixel_layout.toml`, with zero DRC
 errors, an LVS match and the ENC row on the drawn pixel alone, and caught
-the planted faults `short_hold_cap` and `majority_at_eight`.
+the planted faults `short_hold_cap` and `majority_at_eight`. The CI run
+also caught `wide_feedback_tail` once the model row was met.
 
 The bench `current` reads the preamplifier's current from the drain
 current of its load device in the extracted netlist, and prints the
