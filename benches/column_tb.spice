@@ -10,16 +10,13 @@
 .param cinj={cap_carea*cinj_w*cinj_l + 40e-18*2*(cinj_w+cinj_l) + cinj_wiring}
 .param qe=1.602177e-19 vinj_rest=1.0
 
-* bias currents from the column, ramped with the supplies. Lines with a
-* driver get k times the master current of one pixel's device.
+* bias currents, k times one copy's on driven lines
 .param ib_csa=4u ib_cas=2u ib_fb=30n ib_lp=15n ib_fbk=4u
 .param ib_pc=0.1u ib_cmp=0.5u ib_dac=12n ib_br=5n ib_hold=2.5n
 .param k_fb=32 k_lp=32 k_pc=8 k_cmp=4 k_dac=64 k_br=64
 
-* Supplies, the pixel apart so that its current can be read. The pixel's
-* rails sit rail_drop inside the foot's, as at the far end of the column.
-* Its VDD can step by supply_step, and its VSS by vss_step with the
-* sensor's return by return_step, at step_time with the column held.
+* Supplies, the pixel's apart so that its current can be read. Its rails
+* sit rail_drop inside the foot's, as at the far end of the column.
 .param supply_start=1 supply_ramp=1n rail_drop=0
 .param supply_step=0 vss_step=0 return_step=0 step_time=1 step_rise=1n
 VDDP vddp 0 PWL(0 {(vdd-rail_drop)*supply_start} {supply_ramp} {vdd-rail_drop} {step_time} {vdd-rail_drop}
@@ -48,9 +45,8 @@ XBIAS vbp_csa_foot vcas_foot vbp_fb_foot vbn_lp_foot vfbk_foot vbp_pc_foot vbp_c
 VDVTH vth_src vref_foot {dvth}
 RVTH vth_src vth_foot 1k
 
-* Run each line 14 mm up the column to the pixel under test: Metal4 of
-* 0.26 um at 88 mOhm a square, and the 25 um of each 55 um pitch that the
-* drawn pixel's own wiring leaves out, at 0.1 fF/um.
+* Run each line 14 mm up the column: 0.26 um of Metal4, with 0.1 fF/um
+* for the 25 um of each pitch that the drawn pixel leaves out.
 .param line_r=4.7k line_c=0.64p
 .subckt column_line FOOT FAR
 XC1 FOOT 0 cparasitic c={line_c/4}

@@ -1,7 +1,6 @@
 * Neighbour on the same column lines
 
-* A second drawn pixel beside the one under test, on the same rails and
-* lines, hit by a charge drawn out of its IN in 1 ns from hit_time.
+* neighbour, hit by hit_charge drawn out of its IN in 1 ns
 .param column_tested=2 hit_charge=0 hit_time=100n
 CDETN inn2 ret {cdet}
 IHITN inn2 ret PWL(0 0 {hit_time} 0 {hit_time+0.1n} {hit_charge*qe/1n} {hit_time+1n} {hit_charge*qe/1n}

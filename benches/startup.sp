@@ -50,10 +50,8 @@ let idd_last = vecmax(idd_out*time)
 let hit_last = vecmax(hit_high*time)
 let settle = max(max(out_last, inpn_last), max(idd_last, hit_last)) - t95
 
-* Judge the state reached: OUT at the baseline, the precomparator inputs at
-* their references and HIT low, every figure still over the last 100 us. A
-* pixel stuck anywhere else, or still moving, has not settled within the
-* run, so its settling time is the whole run after the ramp.
+* Judge the state reached. A pixel stuck away from its references, or
+* still moving over the last 100 us, counts as not settled in the run.
 meas tran vfbk_final find v(vfbk) at=599u
 meas tran vref_final find v(vref) at=599u
 meas tran vth_final find v(vth) at=599u

@@ -2,8 +2,7 @@
 
 .subckt comparator OUTP OUTN VBP_CMP HIT VDD VSS
 
-* tail, 1.6 times the 1u/2u master, 0.8 uA. The pair takes most of the
-* block's 1 uA, because X charges with the pair's current.
+* tail, 0.8 uA: X charges with the pair's current
 XMT TAIL VBP_CMP VDD VDD sg13_lv_pmos w=1.6u l=2u ad=0.544p as=0.544p pd=3.88u ps=3.88u
 
 * PMOS pair near weak inversion, wells on the tail to drop the body effect.
@@ -17,10 +16,8 @@ XMB X OUTN TAIL TAIL sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68
 XML1 D1 D1 VSS VSS sg13_lv_nmos w=0.8u l=1.5u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XML2 X D1 VSS VSS sg13_lv_nmos w=0.8u l=1.5u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 
-* Common-source stage, 0.2 uA load. The input device has half the mirror
-* device's width, so it sinks the load's current where X equals D1 and the
-* stage switches at the mirror's balance. At 0.5 um it tracks the 1.5 um
-* mirror within 30 mV of X on a third of the gate area, which X charges.
+* Common-source stage, 0.2 uA load. Half the mirror device's width at half
+* its current, so it switches where X equals D1. 0.5 um keeps X light.
 XMCS Y X VSS VSS sg13_lv_nmos w=0.4u l=0.5u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XMCL Y VBP_CMP VDD VDD sg13_lv_pmos w=0.4u l=2u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 

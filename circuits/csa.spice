@@ -24,30 +24,20 @@ XRO DRAIN OUT VSS rppd w=0.5u l=0.5u
 * inside the swing at ss_cold
 XCF IN OUT cap_cmim w=1.6u l=1.6u
 
-* Filter the load's gate line to the pixel's own VDD, so that a step of the
-* pixel's supply leaves the load's VGS unchanged for microseconds. The
-* column master alone drives the line through about 25 kOhm, which let the
-* load current follow a 10 mV step within 10 ns and fire HIT at 1 ke-.
-* The series element is an NMOS, because the line sits only 0.34 V above
-* VSS at ss_cold and no PMOS there conducts with its gate inside the rails.
-* Its gate sits one follower VSG above VBL, which keeps it in weak
-* inversion at every corner: 3 to 4 us with the MIM below, 18 us at ss and
-* 85 C.
+* Filter the load's gate line to the pixel's own VDD, so that a step of
+* the pixel's supply leaves the load current alone for microseconds. An
+* NMOS, since the line sits only 0.34 V above VSS at ss_cold, its gate one
+* follower drop above VBL: 3 to 4 us with the MIM, 18 us at ss and 85 C.
 XRL VBP_CSA VGL VBL VSS sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* Bias the follower from VCAS, never from VBL. Fed from VBL, it stayed off
-* at power-up at ss_cold while VBL rode up with VDD on its MIM. The wide
-* follower sits in its own well, since one tied to VDD gained 0.1 V of VSG
-* and cut the element's resistance by 2.7.
+* Feed the follower from VCAS, because fed from VBL it stayed off at
+* power-up. Its own well spares it 0.1 V of body effect.
 XSL1 NS1 VCAS VDD VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XSL2 NS2 VCAS NS1 VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XSL3 NS3 VCAS NS2 VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XSL4 VGL VCAS NS3 VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XFL VSS VBL VGL VGL sg13_lv_pmos w=12u l=0.3u ng=6 ad=1.98p as=2.4p pd=15.96u ps=18.72u
 
-* Hold VBL with a MIM, never a MOS gate, because the 5u/5u PMOS cap leaked
-* up to 1 nA into this node. The load's own gate still leaks 30 to 320 pA,
-* which puts VBL at most 2 mV above the line.
+* Hold VBL with a MIM, since a MOS gate's leakage would set this node.
 XDP VBL VDD cap_cmim w=8.2u l=12.4u
-XDC VSS VCAS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends csa

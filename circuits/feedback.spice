@@ -34,20 +34,17 @@ XMR7 NR6 VBN_LP NR7 VSS sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u 
 XMR8 NR7 VBN_LP NLP VSS sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XCLP NLP VSS cap_cmim w=6u l=6u
 
-* Filter the tail line to the pixel's own VDD. Without the series element
-* a 20 mV step of the pixel's supply moved IK within 0.4 us, as a leakage
-* step would. The NMOS element's gate sits one follower VSG above VBF, so
-* it conducts in weak inversion at every corner, 1.5 to 4.3 us with the
-* MIM. The MIM is kept to 96 fF because 256 of them load the 30 nA line.
+* Filter the tail line to the pixel's own VDD, so that a supply step moves
+* IK as slowly as a leakage change. The element's gate sits one follower
+* drop above VBF, 1.5 to 4.3 us with the MIM, which 256 pixels share.
 XRF VBP_FB VGF VBF VSS sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XDF VBF VDD cap_cmim w=8u l=8u
 
-* Bias the follower with 9 nA from a 0.15u/20u copy of the tail on the
-* line. Fed from VBF, it stayed off at power-up while VBF rode up with VDD.
+* Feed the follower 9 nA from the line, because fed from VBF it stayed off
+* at power-up.
 XSF VGF VBP_FB VDD VDD sg13_lv_pmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XFF VSS VBF VGF VDD sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.36p as=1.7p pd=10.72u ps=13.4u
 
-* VFBK and VBN_LP get no decoupling here. VBN_LP's 15 nA replica could not
-* slew a local cap, which held the low pass off for 100 us after power-up
-* at ff_hot, and its noise is filtered by the low pass itself.
+* VBN_LP gets no decoupling, because a local cap held the low pass off for
+* 100 us after power-up. The baseline is filtered in the precomparator.
 .ends feedback

@@ -1,11 +1,8 @@
 * Column bias
 
-* The bench's bias currents enter or leave at the lines. Most lines are the
-* gate node of a diode-connected master that the pixels mirror; VFBK, VREF
-* and VBR are set as the notes below say. Where a column of 256 pixels
-* loads a line more than its master can charge within the start-up limit,
-* the master is k copies of the pixel's device fed k times the current, a
-* line driver with the pixel's own gate voltage.
+* A line that 256 pixels load more than one master can charge in the
+* start-up limit has a driver: k copies of the pixel's device fed k times
+* the current, so every pixel still sees its own device's gate voltage.
 .subckt pixel_bias VBP_CSA VCAS VBP_FB VBN_LP VFBK VBP_PC VBP_CMP VBP_DAC VREF VBR HOLD VDD VSS
 
 * preamp and feedback masters
@@ -21,11 +18,9 @@ XMFB VBP_FB VBP_FB VDD VDD sg13_lv_pmos w=4.8u l=6u ng=32 ad=0.912p as=0.939p pd
 * temperature, from 0.11 V at -40 C to 0.22 V at 85 C
 XMCAS VCAS VCAS VSS VSS sg13_lv_nmos w=0.6u l=4.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-* Low-pass replica driver, k = 32: 128 units of the pixel's 0.15u/20u
-* element over 128 of its 0.15u/10u diode at 0.48 uA, the current of four
-* units at 15 nA each. NLP sits below the pixel's NA, so each pixel unit is
-* biased below the replica's gate drop. The line carries the gates of 2040
-* elements.
+* Low-pass replica driver, k = 32 copies of four element units over four
+* diode units at 15 nA. NLP sits below the pixel's NA, so each pixel unit
+* is biased below the replica's gate drop.
 XMLPR VBN_LP VBN_LP NLP VSS sg13_lv_nmos w=19.2u l=20u ng=128 ad=3.648p as=3.702p pd=38.4u ps=39u
 XMLPD NLP NLP VSS VSS sg13_lv_nmos w=19.2u l=10u ng=128 ad=3.648p as=3.702p pd=38.4u ps=39u
 
@@ -37,48 +32,32 @@ XRFBK VFBK VSS VSS rppd w=0.5u l=206u
 
 * precomparator, DAC and comparator masters
 
-* precomparator tail driver, k = 8 copies of the 1u/2u master at 0.8 uA,
-* 1/7 of the pixel's tail each
+* precomparator tail driver, k = 8 copies of the 1u/2u master
 XMPC VBP_PC VBP_PC VDD VDD sg13_lv_pmos w=8u l=2u ng=8 ad=1.52p as=1.7p pd=11.04u ps=13.04u
 
-* comparator driver, k = 4 copies of the 1u/2u master at 2 uA: the line
-* carries the tails and loads of 256 comparators, about 25 pF
+* comparator driver, k = 4 copies of the 1u/2u master, about 25 pF of line
 XMCMP VBP_CMP VBP_CMP VDD VDD sg13_lv_pmos w=4u l=2u ng=4 ad=0.76p as=0.85p pd=5.52u ps=6.52u
 
-* DAC driver, k = 64 copies of the four-unit master at 0.77 uA: the line
-* carries about 50 pF in a column, and the gate leakage of the pixels'
-* decoupling must stay small against the master's current
+* DAC driver, k = 64 copies of the four-unit master, about 50 pF of line
 XMDAC VBP_DAC VBP_DAC VDD VDD sg13_lv_pmos w=76.8u l=4u ng=256 ad=14.592p as=14.649p pd=153.6u ps=154.2u
 
-* Bias element replica. At ff_hot the elements need VGS near -0.15 V, which
-* no diode-connected replica can give, so the replica is a follower instead:
-* element fingers with the elements' gate line VBR on their gates and VREF
-* as their source. XMREF sinks 64 copies of ib_br from VREF, so the replica
-* sets VREF one element VGS below VBR, and each of its 6400 fingers carries
-* 1/100 of ib_br at VDS = 0, as each pixel's element does. VREF draws no DC
-* current in the pixels, but after the hold the 512 inputs of a column draw
-* their charge from it, which one copy of ib_br took milliseconds to give.
-* XMBR and XMREF are long so that the copy holds with XMREF's drain at
-* VREF. Their W/L of 1/267 per finger sets VBR, and so VREF, about 75 mV
-* higher than a 0.3u/8u pair did, because at ss, 85 C and 1.14 V the
-* precomparator pair's drains sat only 66 mV below its tail, its gain fell
-* to 1.2 and the walk grew to 27 ns.
+* Bias element replica, a follower, since at ff_hot the elements need a
+* VGS near -0.15 V that no diode gives. XMREF sinks 64 copies of ib_br from
+* VREF, so each of the 6400 element fingers carries 1/100 of ib_br at
+* VDS = 0, as each pixel's element does. k = 64 feeds the 512 inputs of a
+* column after the hold. W/L of 1/267 a finger in XMBR and XMREF keeps the
+* precomparator pair's drains clear of its tail at ss, 85 C and 1.14 V.
 XMBR VBR VBR VSS VSS sg13_lv_nmos w=9.6u l=40u ng=64 ad=1.824p as=1.878p pd=19.2u ps=19.8u
 XMREF VREF VBR VSS VSS sg13_lv_nmos w=9.6u l=40u ng=64 ad=1.824p as=1.878p pd=19.2u ps=19.8u
 XMRE VDD VBR VREF VSS sg13_lv_nmos w=960u l=5u ng=6400 ad=182.4p as=182.43p pd=1920u ps=1920.2u
 
-* Power-up hold. The elements recover from a positive step at only UT/tau,
-* about 1 mV/us, so OUT and VFBK must settle while they are still strong.
-* Until XMTS (2.5 nA) has charged 0.29 pF to the inverter threshold, about
-* 70 us after the supply, XMHD holds VREF at ground against the replica,
-* VBR - VREF is over 0.1 V and the elements are 30 times stronger. VREF
-* then rises and the inputs follow it from below, which is their fast
-* direction. The replica's drain stays on VDD, because switching it kicked
-* VBR through the replica's gate and left VREF high after the release.
+* Hold VREF at ground for about 70 us after power-up, while OUT and VFBK
+* settle, so that the elements are 30 times stronger. The inputs then
+* follow VREF up from below, their fast direction. XMHD works against the
+* replica, because switching the replica's drain kicked VBR.
 XMHD VREF NTB VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* Time the hold from a master of its own, fed by the bench, never from a
-* line that the column loads.
+* hold timer, on its own master
 XMTR HOLD HOLD VDD VDD sg13_lv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMTS NT HOLD VDD VDD sg13_lv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCT NT VSS cap_cmim w=13.8u l=13.8u

@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+from .pixel import INJECTION_IDLE
 from .spice import COLUMN_FIXTURE, BenchError, Setup, Simulator, join_continuations, report, run_bench
 
 # idle run, averaged over its second half
@@ -68,7 +69,7 @@ def bench(figures):
     report(f"current: preamplifier load {', '.join(loads)}")
 
     # run the column idle and read every current
-    body = ["VINJ inj_src 0 {vinj_rest}", "RINJ inj_src inj 50"]
+    body = list(INJECTION_IDLE)
     control = [f"save i(vddp) i(vddb) {' '.join(loads)}", f"tran {TIME_STEP:.6g} {RUN_TIME:.6g}"]
     control += ["let pixel_idd = -i(vddp)", "let column_idd = -i(vddb)", f"let load_ids = abs({' + '.join(loads)})"]
     waves, _ = simulator.run("idle column", {}, body, control, ["pixel_idd", "column_idd", "load_ids"])

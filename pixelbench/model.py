@@ -447,8 +447,7 @@ def bench(figures):
     figures.add("model_threshold_e", threshold, 1)
 
     # Time the pixel at its own 1 ke- setting, so that both run at the same
-    # threshold in electrons. At the model's setting the pixel sat about
-    # 200 e- lower and stayed high up to 14 ns longer.
+    # threshold in electrons.
     pixel = Pixel(setup, "pixel")
     pixel_dvth, pixel_threshold = pixel.tune()
     figures.add("pixel_dvth_mv", pixel_dvth * 1e3, 4)

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from .pixel import Pixel
+from .pixel import INJECTION_IDLE, Pixel
 from .search import patiently
 from .spice import COLUMN_FIXTURE, BenchError, Setup, run_bench
 from .waveform import hit_response
@@ -31,7 +31,7 @@ def excursion(time, value, start):
 def hit_neighbour(pixel, charge):
     """Run a hit of the given electrons in the neighbour; return the quiet pixel's response and the lines' excursions."""
     params = dict(pixel.params, hit_charge=charge, hit_time=HIT_TIME)
-    body = ["VINJ inj_src 0 {vinj_rest}", "RINJ inj_src inj 50"]
+    body = list(INJECTION_IDLE)
     vectors = ["v(hit)", "v(hitn)"] + [f"v({line})" for line in LINES]
     control = [f"save {' '.join(vectors)}", f"tran {TIME_STEP:.6g} {WINDOW:.6g}"]
     waves, _ = pixel.simulator.run(f"neighbour hit {charge:.0f} e-", params, body, control, vectors)

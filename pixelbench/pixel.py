@@ -21,6 +21,9 @@ INJECTION_STEP = (
     "RINJ inj_src inj 50",
 )
 
+# INJ held at rest
+INJECTION_IDLE = ("VINJ inj_src 0 {vinj_rest}", "RINJ inj_src inj 50")
+
 # largest time steps, coarse for firing decisions and fine for edge timing
 DECISION_STEP = 2e-9
 TIMING_STEP = 0.5e-9

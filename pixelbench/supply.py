@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from .pixel import single_pixel_bench, stop_condition
+from .pixel import INJECTION_IDLE, single_pixel_bench, stop_condition
 from .search import SearchError, bisect
 from .spice import COLUMN_FIXTURE, BenchError, report, run_bench
 from .waveform import hit_response
@@ -86,7 +86,7 @@ def fires_on_step(pixel, kind, step, return_moves=True, stop=False, window=WINDO
     """
     steps = rail_steps(kind, step, return_moves)
     params = dict(pixel.params, step_time=STEP_TIME, step_rise=STEP_RISE, **steps)
-    body = ["VINJ inj_src 0 {vinj_rest}", "RINJ inj_src inj 50"]
+    body = list(INJECTION_IDLE)
     vectors = ["v(hit)"] + list(RAILS.values())
     control = ["save " + " ".join(vectors)]
     if stop:
