@@ -8,7 +8,7 @@ VDDR vddr 0 PWL(0 {vdd*supply_start} {supply_ramp} {vdd})
 XREST inr injr hitr trimr_high trimr_low trimr_low trimr_low trimr_low vth
 + vbp_csa vcas vbp_fb vbn_lp vfbk vbp_pc vbp_cmp vbp_dac vref vbr vddr 0 pixel m={column_pixels-column_tested}
 CDETR inr 0 {cdet*(column_pixels-column_tested)}
-VINJR injr 0 PWL(0 {vinj_rest*supply_start} 20u {vinj_rest})
+VINJR injr 0 PWL(0 0 20u {vinj_rest})
 VTRIMRH trimr_high 0 PWL(0 {vdd*supply_start} {supply_ramp} {vdd})
 VTRIMRL trimr_low 0 0
 CHITR hitr 0 {2f*(column_pixels-column_tested)}

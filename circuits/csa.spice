@@ -40,4 +40,5 @@ XFL VSS VBL VGL VGL sg13_lv_pmos w=12u l=0.3u ng=6 ad=1.98p as=2.4p pd=15.96u ps
 
 * Hold VBL with a MIM, since a MOS gate's leakage would set this node.
 XDP VBL VDD cap_cmim w=8.2u l=12.4u
+XDC VSS VCAS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends csa

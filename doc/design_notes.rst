@@ -208,16 +208,6 @@ No filter of their own on VREF and VTH
    both lines to the pixel's VSS for 20 us and more, and VREF and VTH add
    less than 0.1 mV to INP - INN in a 10 mV step.
 
-MOS capacitor left on the filtered cascode gate
-   Once VCAS was filtered to the pixel's VSS (CAS, 14 to 46 MOhm), the
-   2u/2u NMOS decoupling that the preamplifier had on its VCAS port sat on
-   a high-impedance node, where its gate leakage (up to about 0.3 nA at
-   ff_hot) could move the cascode gate by up to about 13 mV. It was removed
-   from the schematic and the layout. The MIMs of CAS hold the node alone,
-   and ``walk`` at ss, 1.14 V and 85 C went from 24.07 to 24.20 ns, ENC at
-   ff_hot from 133.9 to 134.3 e-, and ``supply`` still shows no firing
-   (``signoff sim`` of those benches after the change).
-
 Counter reset driven above its supply
    ``startup`` stopped with a timestep too small during the supply ramp at
    ss_cold and ff_hot, on nodes that moved from run to run. The counter

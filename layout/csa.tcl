@@ -15,6 +15,7 @@ proc draw_csa {} {
     set element [magic::gencell_makecell $nmos w 0.15 l 20 botc 0 viagate 0 polycov 90]
     set source [magic::gencell_makecell $pmos w 0.15 l 5 botc 0 viagate 0 polycov 90]
     set follower [magic::gencell_makecell $pmos w 2 l 0.3 nf 6 botc 0 viagate 0]
+    set decap_n [magic::gencell_makecell $nmos w 2 l 2 botc 0 viasrc 0 viadrn 0 viagate 0]
 
     # Magic writes this rppd without EXTBlock (111/0). Whoever writes the GDS
     # must add it over the resistor poly, 0.18 um all round, or LVS loses it.
@@ -40,7 +41,8 @@ proc draw_csa {} {
         $source   XSL3 3.30 18.40 0 \
         $source   XSL4 3.30 17.40 0 \
         $follower XFL 2.00 12.40 90 \
-        $bypass   XDP 4.90 14.10 0] {
+        $bypass   XDP 4.90 14.10 0 \
+        $decap_n  XDC 2.00 8.00 0] {
         layout_place $cell $name $x $y $orient
     }
 
@@ -103,11 +105,17 @@ proc draw_csa {} {
     layout_paint m2 6.5 4.15 7.0 6.05
     layout_pin DRAIN 5.45 4.15 6.05 4.75 0
 
-    # wire VCAS to the cascode
+    # wire VCAS to cascode and decap
     layout_paint m1 7.945 2.08 8.105 8.48
     layout_via1 8.0 8.3
-    layout_paint m2 4.2 8.2 $width 8.4
+    layout_via1 2.0 9.125
+    layout_paint m2 1.9 8.2 2.1 9.125
+    layout_paint m2 1.9 8.2 $width 8.4
     layout_pin VCAS [expr {$width - 0.6}] 8.0 $width 8.6
+
+    # tie decap terminals to VSS
+    layout_paint m1 0.08 6.975 0.94 7.2
+    layout_paint m1 0.68 6.7 3.32 6.98
 
     # wire VBP_CSA to the filter element
     layout_paint m2 8.655 1.1 $width 1.3

@@ -237,13 +237,11 @@ comparator is a tanh stage with a lag that is longer when it falls. The
 simulations of the blocks at the corner, with the drawn pixel's wiring read
 from its extraction, and prints the model's and the drawn pixel's ToT from 2
 to 20 ke-, `tot_error_pct` at 10 ke-, the ENC and `stable_threshold_e`. The
-datasheet lists the parameters and how each is found. The planted fault
-`wide_feedback_tail` widens the feedback tail of the schematic, which moves
-the model's discharge but not the drawn pixel. The row failed at every
-corner under that fault in the CI run on aa39015. Since the circuits of the
-column, the model is 12.2% short of the drawn pixel at ss_cold at 10 ke-
-(7.6% at tt and 6.8% at ff_hot, run on commit 6c0d7bb), so the row and the
-fault stand in `signoff/pending` until the model is refitted.
+datasheet lists the parameters and how each is found. The drawn pixel is
+timed at its own 1 ke- setting, so that both run at the same threshold in
+electrons. The planted fault `wide_feedback_tail` widens the feedback tail
+of the schematic, which moves the model's discharge but not the drawn
+pixel, and the CI run named under Results catches it.
 
 ## Layout
 
