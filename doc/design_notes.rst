@@ -208,6 +208,18 @@ No filter of their own on VREF and VTH
    both lines to the pixel's VSS for 20 us and more, and VREF and VTH add
    less than 0.1 mV to INP - INN in a 10 mV step.
 
+MOS capacitor left on the filtered cascode gate
+   Once VCAS was filtered to the pixel's VSS (CAS, 14 to 46 MOhm), the
+   2u/2u NMOS decoupling on the preamplifier's VCAS port sits on a
+   high-impedance node, where its gate leakage (up to about 0.3 nA at
+   ff_hot, an estimate from the kit's figures) can move the cascode gate by
+   up to about 13 mV. Removing it cost 0.13 ns of walk at ss, 1.14 V and
+   85 C and 0.4 e- of ENC at ff_hot and kept ``supply`` clean, but the CI
+   run of commit 4d1da58, which also changed the other pixels' INJ source,
+   lost the operating point of one neighbour run at tt and stopped
+   ``function`` at ss_cold with a timestep too small on the comparator's
+   master at the foot. Both changes were undone for now.
+
 Counter reset driven above its supply
    ``startup`` stopped with a timestep too small during the supply ramp at
    ss_cold and ff_hot, on nodes that moved from run to run. The counter

@@ -43,10 +43,11 @@ the model bench learned to time the pixel at its own 1 ke- setting (it
 timed the pixel at the model's setting, about 200 e- lower, and printed
 7.6, 12.2 and 6.8% in that `make signoff`). The trim figures come from 30
 fixed-seed mismatch samples at tt. A far pixel has its VDD and VSS 10 mV
-inside the foot's. `.ci/run` on a clean clone of commit 38b3aa4 with an
-empty HOME passed in 19 min 19 s on 8 cores (353 tests, SIGNOFF PASS for
-both configurations, every planted fault caught) and gave the same
-figures, the model's included.
+inside the foot's. `.ci/run` on a clean clone of commit 79e96d5, whose
+circuits, layout and benches differ from 6c0d7bb's only in comments and in
+the model bench, with an empty HOME passed in 22 min 58 s on 8 cores (353 tests,
+SIGNOFF PASS for both configurations, every planted fault caught) and gave
+the same figures, the model's included.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
