@@ -17,10 +17,11 @@ all: function
 function: layout model
 	$(SIGNOFF) sim signoff/pixel.toml function --corner tt
 
-# unit tests of the measurement code, the layout, then every configuration
-test: unit layout model signoff
+# unit tests of the measurement code and the column fixture, then every configuration
+test: unit model signoff
 
-unit:
+# the column fixture's test simulates the extracted pixel, so draw it first
+unit: layout
 	$(PYTHON) -m pytest -q tests
 
 # draw the pixel into build/layout, then add the EXTBlock that Magic leaves out
