@@ -212,6 +212,20 @@ def used_subcircuits(text):
     return used
 
 
+def pixel_hits(text):
+    """HIT nodes of the pixel instances in a fixture, in the order given."""
+    hits = []
+    for line in join_continuations(text):
+        if line[:1].lower() != "x":
+            continue
+        tokens = [token for token in line.split() if "=" not in token]
+        if tokens[-1].lower() == "pixel":
+            if len(tokens) < 5:
+                raise BenchError(f"pixel instance without a HIT node: {line}")
+            hits.append(tokens[3].lower())
+    return hits
+
+
 def extract_subcircuits(library_text, names):
     """Copy the named .subckt blocks out of a library, failing on any that it lacks."""
     wanted = {name.lower() for name in names}
@@ -378,6 +392,10 @@ class Simulator:
 
         order = ["header.spice", "cells.spice", "kit.spice", "pixel.spice"] + list(fixture)
         refuse_redefinitions({name: texts[name] for name in order})
+
+        # guess every pixel's HIT when Newton fails, or the body's own hit
+        # where the fixture holds no pixel, as the block fixtures
+        self.hits = pixel_hits("\n".join(files.values())) or ["hit"]
         for name in order:
             (self.folder / name).write_text(texts[name])
         self.includes = [self.folder / name for name in order]
@@ -385,10 +403,10 @@ class Simulator:
     def run(self, title, params, body, control, vectors, scale="time"):
         """Run one deck and return its waveforms and whether a stop condition ended it.
 
-        Where Newton finds no operating point, the run is repeated with HIT
-        set first high, then low, as a starting guess. A transient operating
-        point is never taken, since it can leave a latch or the comparator
-        undecided.
+        Where Newton finds no operating point, the run is repeated with the
+        HIT of every pixel in the fixture set first high, then low, as a
+        starting guess. A transient operating point is never taken, since it
+        can leave a latch or the comparator undecided.
         """
         self.runs += 1
         lines = [f"* {title}"]
@@ -399,7 +417,8 @@ class Simulator:
         # this pixel and wastes about a sixth of each run before it gives up.
         lines += [".options noinit noopiter"]
         lines += body
-        guesses = [[], [f".nodeset v(hit)={self.setup.vdd:.6g}"], [".nodeset v(hit)=0"]]
+        guesses = [[]] + [[".nodeset " + " ".join(f"v({hit})={level:.6g}" for hit in self.hits)]
+                          for level in (self.setup.vdd, 0.0)]
         before = cpu_seconds()
         try:
             for attempt, guess in enumerate(guesses):

@@ -3,6 +3,7 @@
 import pytest
 
 from pixelbench.spice import (
+    COLUMN_FIXTURE,
     BenchError,
     Setup,
     Simulator,
@@ -14,6 +15,7 @@ from pixelbench.spice import (
     kit_root,
     nominal_header,
     pixel_definition,
+    pixel_hits,
     read_wrdata,
     refuse_redefinitions,
     used_subcircuits,
@@ -294,6 +296,36 @@ def test_failed_operating_point_is_retried_with_hit_guesses(tmp_path, cases, mon
     monkeypatch.setattr("pixelbench.spice.run_deck", fake_run)
     simulator.run("test", {}, [], [], [])
     assert seen == [("run001", []), ("run001_1", [".nodeset v(hit)=1.2"]), ("run001_2", [".nodeset v(hit)=0"])]
+
+
+def test_column_guesses_set_every_pixel_hit(tmp_path, cases, monkeypatch):
+    from conftest import ROOT
+
+    header = (cases / "header_tt_sample.spice").read_text()
+    setup = Setup(root=ROOT, folder=tmp_path, header=header, netlist=EXTRACTED_PIXEL, vdd=1.2, corner="tt",
+                  seed="3", params={})
+    simulator = Simulator(setup, "neighbours", fixture=COLUMN_FIXTURE + ("neighbour_tb.spice",))
+    seen = []
+
+    def fake_run(folder, stem, lines, control, vectors, scale="time"):
+        seen.extend(line for line in lines if line.startswith(".nodeset"))
+        raise OperatingPointFailed("ngspice reported: Note: Transient op started")
+
+    monkeypatch.setattr("pixelbench.spice.run_deck", fake_run)
+    with pytest.raises(OperatingPointFailed):
+        simulator.run("test", {}, [], [], [])
+    assert seen == [".nodeset v(hit)=1.2 v(hitr)=1.2 v(hitn)=1.2", ".nodeset v(hit)=0 v(hitr)=0 v(hitn)=0"]
+
+
+# HIT nodes of the pixel instances
+def test_pixel_hits_in_order():
+    text = "XDUT in inj hit t4 pixel\nXREST inr injr hitr t4\n+ pixel m=255\nXCNT a b hit c dff\n"
+    assert pixel_hits(text) == ["hit", "hitr"]
+
+
+def test_pixel_instance_without_hit_fails():
+    with pytest.raises(BenchError):
+        pixel_hits("XDUT in inj pixel\n")
 
 
 def test_operating_point_that_never_converges_fails(tmp_path, cases, monkeypatch):
