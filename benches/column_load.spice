@@ -9,12 +9,12 @@ XREST inr injr hitr trimr_high trimr_low trimr_low trimr_low trimr_low vth
 + vbp_csa vcas vbp_fb vbn_lp vfbk vbp_pc vbp_cmp vbp_dac vref vbr vddr 0 pixel m={column_pixels-column_tested}
 CDETR inr 0 {cdet*(column_pixels-column_tested)}
 
-* Give the kit's MIM an m once, shorted here, because ngspice passes
-* XREST's m only into subcircuits that some instance calls with m, and
-* cap_cmim declares none: without it each MIM of the other pixels
-* counts once.
-XMIMM 0 0 cap_cmim w=1.8u l=1.8u m=1
 VINJR injr 0 PWL(0 0 20u {vinj_rest})
 VTRIMRH trimr_high 0 PWL(0 {vdd*supply_start} {supply_ramp} {vdd})
 VTRIMRL trimr_low 0 0
 CHITR hitr 0 {2f*(column_pixels-column_tested)}
+
+* Give the kit's MIM an m once, shorted here. ngspice passes XREST's m
+* only into subcircuits that some instance calls with m, and cap_cmim
+* declares none, so each MIM of the other pixels would count once.
+XMIMM 0 0 cap_cmim w=1.8u l=1.8u m=1
