@@ -39,9 +39,13 @@ extracted pixel, and the block benches on the blocks' schematics.
 Results
 -------
 
-All figures come from one ``make crossings`` on commit e437d51, whose
-circuits and layout are those of the results in the README (commit
-6c0d7bb). The pixel benches ran on the drawn and extracted pixel at the end
+All figures but the start-up come from one ``make crossings`` on commit
+e437d51, whose circuits and layout are those of the results in the README
+(commit 6c0d7bb). The start-up comes from ``signoff sim -j 2
+signoff/crossings.toml startup --corner
+ss_hot_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs`` on commit 61d80ba, on the
+same circuits, with a column fixture that counts the MIM capacitors of the
+other 255 pixels 255 times (that of e437d51 counted each of them once). The pixel benches ran on the drawn and extracted pixel at the end
 of 14 mm of column line, and ``startup``, ``supply`` and ``current`` with the
 other 255 pixels on every line. The block benches ran on the blocks'
 schematics. A figure outside its limit or target is marked "missed". The
@@ -97,10 +101,10 @@ were missed, so the trim run of the same target was started by hand
      - 3.94 / 3.78
    * - ``startup``, settling time, foot / far pixel (us)
      - at most 200
-     - 164.0 / 222.0, missed
-     - 186.1 / 177.3
-     - 168.2 / 176.5
-     - 235.1 / 227.2, missed
+     - 306.7 / 318.6, missed
+     - 147.3 / 88.9
+     - 200.4 / 202.9, missed
+     - 222.0 / 205.4, missed
    * - ``function``, counting errors
      - 0
      - 0
@@ -210,10 +214,11 @@ Three cases of this run are listed in ``signoff/pending``. The trim range
 covers 2.93 sigma of the untrimmed spread at ss_cold, against 3 at -40 C,
 because the untrimmed spread grew with the filters of this step (343 e- at
 tt, 296 e- before). The start-up on
-the loaded column takes 235 us at ff_hot_wcs (227 us at the far pixel) and
-222 us for the far pixel at ss_hot_low. The far pixel's walk at ss_hot_low
-is 25.95 ns. Both sit close to their limits at the locked corners too (up to
-196 us and 24.0 ns). The precomparator's high pass is 18.1 us at
+the loaded column takes 307 us at ss_hot_low (319 us at the far pixel),
+222 us at ff_hot_wcs (205 us) and 200.4 us at ss_cold_bcs (203 us). It
+misses its limit at tt and ss_cold too, where it is listed as well. The far
+pixel's walk at ss_hot_low is 25.95 ns, close to its limit at the locked
+corners too (up to 24.0 ns). The precomparator's high pass is 18.1 us at
 ss_cold_bcs, below its 20 us target since the element current was raised
 for the start-up, with an undershoot after 20 ke- still only 0.25 mV. The
 comparator's delay at 10 mV of overdrive misses its design target at every

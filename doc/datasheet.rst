@@ -93,7 +93,9 @@ tens of microseconds (`Recovery after a large hit`_). With sensor leakage
 the discharge current falls to (IK - Ileak)/2, so the ToT at 10 ke- grows
 by 33 to 45% at 10 nA (``feedback_block`` on the schematic blocks, commit
 6c0d7bb), while the threshold moves by 15.6 e- at most. After power-up a
-column of 256 settles within 200 us (run A).
+pixel at the foot of a column of 256 settles in 186 to 229 us, and the
+far pixel in 168 to 234 us (run F). That misses the start-up limit of
+200 us at tt and ss_cold.
 
 Ports
 -----
@@ -299,32 +301,32 @@ foot's, where the bias lines are made.
      - A
    * - Settling after power-up in a column, foot / far pixel (us)
      - at most 200
-     - 130 / 165
-     - 165 / 184
-     - 196 / 188
+     - 216 / 227, missed
+     - 229 / 234, missed
+     - 186 / 168
      - drawn
-     - A
+     - F
    * - HIT firings on 10 mV steps of the pixel's VDD, and of its VSS with the sensor's return
      - 0
      - 0
      - 0
      - 0
      - drawn
-     - A
+     - F
    * - HIT firings of a quiet pixel on 20 and 100 ke- in its neighbour
      - 0
      - 0
      - 0
      - 0
      - two drawn
-     - A
+     - F
    * - VSS step against the sensor's return that reaches 1 ke- (mV)
      - printed
      - 1.55
      - 1.50
      - 1.55
      - drawn
-     - A
+     - F
    * - Model ToT error at 10 ke- (%)
      - at most 10
      - 3.31
@@ -376,6 +378,10 @@ The runs:
   circuits of run A, with the pixel timed at its own 1 ke- setting.
 * E: ``signoff sim signoff/pixel.toml recovery`` at the three corners, on
   the circuits of run A.
+* F: ``signoff sim signoff/pixel.toml startup supply neighbours current`` at
+  the three corners, on commit 61d80ba, whose circuits are those of run A
+  and whose column fixture counts the MIM capacitors of the other 255
+  pixels 255 times (the fixture of run A counted each of them once).
 
 The ENC misses the specification's stretch figure of 100 e- at every
 corner, and the stable threshold its stretch figure of 600 e-. Neither
@@ -708,8 +714,7 @@ FE65-P2 talk slides on the RD53 65 nm pixel prototype (TWEPP 2017, slides
      - AC-coupled inputs with 30 fF capacitors, biased by high-resistance MOS
        elements that a replica in the column biases, so their resistance
        tracks over corners. The high pass stays near 20 us, which keeps the
-       shift after a 20 ke- hit small and lets a column start within
-       200 us.
+       shift after a 20 ke- hit small and sets most of a column's start-up.
    * - Threshold trim
      - Two 4-bit DACs per pixel, used as one 5-bit DAC
      - One 5-bit binary current DAC that steers each unit to OUTP or OUTN,
@@ -733,8 +738,8 @@ FE65-P2 talk slides on the RD53 65 nm pixel prototype (TWEPP 2017, slides
      - Not given in the slides
      - Lines that 256 pixels load are driven by masters of k copies of the
        pixel's device fed k times the current, and the power-up hold is
-       timed by a master of its own, so that a column settles within the
-       start-up limit.
+       timed by a master of its own, so that the lines of 256 pixels charge
+       in a start-up of 186 to 234 us (run F).
    * - Variants
      - Eight variants over the columns (capacitors, power down, leakage
        compensation, two load widths for radiation tolerance)

@@ -232,7 +232,8 @@ The column
 
 The benches that judge start-up, supply steps, neighbours and current hang
 the other 255 pixels of a 14 mm column on the far end of every line, as one
-extracted pixel copied with ``m`` (``benches/column_load.spice``), and run
+extracted pixel copied with ``m`` (``benches/column_load.spice``), MIM
+capacitors included, and run
 each line from the foot through the RC of 14 mm of 0.26 um Metal4
 (4.7 kOhm, and 0.64 pF for the 25 um of each pitch that the drawn pixel's
 own wiring leaves out).
@@ -291,16 +292,37 @@ Start-up judged to 0.2 mV
    Once ``startup`` judged INP - INN within 0.2 mV of its final value, the
    supply current within 2% and every figure still over the last 100 us of
    a 600 us run, the loaded column took 208 to 300 us with the hold at
-   60 us (``startup`` at the three corners). After the hold, VREF rises and
+   60 us (``startup`` at the three corners, on a fixture that counted the
+   other pixels' MIMs once). After the hold, VREF rises and
    the inputs follow it from below, but OUT still rose about 25 mV with the
    feedback's low pass and pushed INP above VREF through Cc, where it left
    at the high-pass time constant. A hold of 90 us alone gave 238 to
    284 us. The bias element current is now 5 nA a 100 fingers (was
    2.9 nA), which shortens the high pass to about 20 us, and the hold lasts
-   about 70 us (``ib_hold`` 2.5 nA). With the filters of this step the
-   column settles in 130 to 196 us, and the far pixel in 165 to 188 us
-   (``signoff run signoff/pixel.toml``, commit 6c0d7bb). The margin at
-   ff_hot is 4 us.
+   about 70 us (``ib_hold`` 2.5 nA). With the filters of this step and
+   every MIM of the column counted, the pixel at the foot settles in 216,
+   229 and 186 us at tt, ss_cold and ff_hot, and the far pixel in 227, 234
+   and 168 us (``signoff sim`` of ``startup`` on commit 61d80ba), so the
+   start-up misses its limit at tt and ss_cold.
+
+Other pixels' MIMs counted once
+   The fixture hangs the other 255 pixels as one extracted pixel with
+   ``m=255``. ngspice passes that multiplier into a subcircuit only where
+   the subcircuit declares ``m`` or some instance in the deck calls it with
+   ``m``. The kit's MOS subcircuits declare it, but ``cap_cmim`` does not,
+   so every MIM of the other pixels counted once: 0.46 pF on INJ instead
+   of 1.77 pF, and 26.9 instead of 255 pixels' load on VFBK at 1 kHz. The
+   start-up at tt read 130 us, against 216 us with the whole load. One
+   shorted ``cap_cmim`` with ``m=1`` in the fixture makes ngspice multiply
+   them all, and ``tests/test_column_load.py`` checks that every line and
+   INJ carry 255 times one pixel's load.
+
+Neighbour run without an operating point
+   On the full column load the neighbour bench found no operating point at
+   tt with dVTH at zero, also with the quiet pixel's HIT guessed high or
+   low, since the neighbour's and the other pixels' comparators sat
+   undecided too. The retries now guess the HIT of every pixel in the
+   fixture, and the run converges with all of them low.
 
 Precomparator and trim DAC
 --------------------------

@@ -292,3 +292,9 @@ with the tile.
        the landing, so about 16 e- of margin remain for it.
      - ``noise`` on the extracted tile, in the tile's step of the work
        (listed in ``signoff/pending``).
+   * - The column fixture counted each MIM of the other 255 pixels once, so
+       start-up read 130 us at tt against 216 us.
+     - Figures wrong
+     - One ``cap_cmim`` with ``m`` in the fixture makes ngspice multiply
+       them.
+     - ``tests/test_column_load.py``

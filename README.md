@@ -33,9 +33,15 @@ Every row of the specification runs on the drawn pixel in its column:
 `pixel` is drawn in Magic, matched by LVS and extracted with its wiring
 capacitance, `pixel_bias` (the foot of the column) stays a schematic, and
 every line runs 14 mm up the column. The start-up, supply-step, neighbour
-and current benches also hang the other 255 pixels on every line. The
+and current benches also hang the other 255 pixels, with all their
+capacitors, on every line. The
 figures below come from one `make signoff` (both configurations) on commit
-6c0d7bb, which took 21 min 22 s on 8 cores. The corners are tt (1.2 V,
+6c0d7bb, which took 21 min 22 s on 8 cores, except those of the start-up,
+supply-step, neighbour and current rows, which come from `signoff sim -j 6
+signoff/pixel.toml startup supply neighbours current --corner
+tt,ss_cold,ff_hot` on commit 61d80ba. That commit's column fixture counts
+the MIM capacitors of the other 255 pixels 255 times, where the fixture of
+6c0d7bb counted each of them once. The corners are tt (1.2 V,
 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V,
 85 C, passives bcs), and the model's figures from `signoff sim
 signoff/pixel.toml model` at the three corners on the same circuits, after
@@ -47,7 +53,7 @@ inside the foot's. `.ci/run` on a clean clone of commit 79e96d5, whose
 circuits, layout and benches differ from 6c0d7bb's only in comments and in
 the model bench, with an empty HOME passed in 22 min 58 s on 8 cores (353 tests,
 SIGNOFF PASS for both configurations, every planted fault caught) and gave
-the same figures, the model's included.
+the same figures as 6c0d7bb, the model's included.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -58,7 +64,7 @@ the same figures, the model's included.
 | Phase margin, Cdet 20 / 100 fF (deg) | at least 55 | 96.1 / 93.3 | 92.9 / 90.9 | 99.6 / 95.1 | extracted | met |
 | Supply current (uA) | at most 12 | 5.54 | | | extracted | met |
 | Hit counting errors | 0 | 0 | 0 | 0 | extracted | met |
-| Settling after the supply ramp, loaded column (us) | at most 200 | 130.1 | 165.4 | 196.4 | extracted | met |
+| Settling after the supply ramp, loaded column (us) | at most 200 | 216.3 | 229.3 | 185.8 | extracted | missed at tt and ss_cold, listed |
 | Model ToT error at 10 ke- (%) | at most 10 | 3.31 | 7.52 | 2.80 | model against extracted | met |
 | Trim logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | met |
 | Trim logic setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 17.57 / 0.092 | | | routed | met |
@@ -66,7 +72,7 @@ the same figures, the model's included.
 | Preamplifier current, foot / far pixel (uA) | 3.6 to 4.4 | 3.97 / 3.80 | 3.98 / 3.78 | 3.94 / 3.79 | extracted | met (project row) |
 | Time walk at ss, 1.14 V and 85 C (ns) | at most 25 | | 24.07 | | extracted | met (project row) |
 | Time walk, far pixel (ns) | at most 25 | 21.1 | 17.8 | 24.0 | extracted | met (project row) |
-| Settling after the supply ramp, far pixel (us) | at most 200 | 165.4 | 184.3 | 188.4 | extracted | met (project row) |
+| Settling after the supply ramp, far pixel (us) | at most 200 | 227.2 | 233.7 | 168.1 | extracted | missed at tt and ss_cold, listed (project row) |
 | HIT firings on 10 mV steps of the pixel's VDD, and of its VSS with the sensor's return | 0 | 0 | 0 | 0 | extracted | met (project row) |
 | HIT firings of a quiet pixel on 20 and 100 ke- in its neighbour | 0 | 0 | 0 | 0 | two extracted | met (project row) |
 | Test charge against the nominal (%) | at most 2 | 0.01 | 0.03 | 0.01 | extracted wiring | met (project row) |
@@ -96,7 +102,7 @@ step of the pixel's VSS against a held sensor return is signal, and
 1.50 to 1.55 mV of it reaches 1 ke- (`vss_return_step_1ke_mv`), which is the
 integrator's budget for ground steps between the sensor and the pixel. In
 the neighbour row, VFBK, VREF and VTH at the quiet pixel moved by at most
-42, 22 and 24 uV over the three corners. At the global setting that gives
+83, 35 and 25 uV over the three corners. At the global setting that gives
 a pixel at the foot 1 ke-, the far pixel's threshold lies between 1000 and 1009 e- at every
 corner (`walk`, `threshold_at_foot_dvth_e`).
 
@@ -373,8 +379,10 @@ pixel still sees its own device's gate voltage.
 
 Every part of the specification is built, and the pixel works in a column
 of 256 with its neighbours. Every locked row and every project row is met
-at every corner, except the two stretch rows (ENC 100 e-, stable threshold
-600 e-), which are printed and gate nothing. `signoff/pending` lists three
-cases found at the crossing corners (the start-up and the far pixel's walk
-at 85 C, and the trim range at ss_cold) and the tile with its bump landing,
-its rails and the 2 x 2 array, which is planned and not drawn yet.
+at every corner, except the start-up of the column and of its far pixel at
+tt and ss_cold (216 to 234 us against 200 us), and the two stretch rows
+(ENC 100 e-, stable threshold 600 e-), which are printed and gate nothing.
+`signoff/pending` lists the start-up rows, three cases found at the
+crossing corners (the start-up and the far pixel's walk at 85 C, and the
+trim range at ss_cold) and the tile with its bump landing, its rails and
+the 2 x 2 array, which is planned and not drawn yet.
