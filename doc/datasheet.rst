@@ -92,10 +92,15 @@ threshold at tt (run A), and stays high for roughly 110 ns at 2 ke- and
 tens of microseconds (`Recovery after a large hit`_). With sensor leakage
 the discharge current falls to (IK - Ileak)/2, so the ToT at 10 ke- grows
 by 33 to 45% at 10 nA (``feedback_block`` on the schematic blocks, commit
-6c0d7bb), while the threshold moves by 15.6 e- at most. After power-up a
-pixel at the foot of a column of 256 settles in 186 to 229 us, and the
-far pixel in 168 to 234 us (run F). That misses the start-up limit of
-200 us at tt and ss_cold.
+6c0d7bb), while the threshold moves by 15.6 e- at most.
+
+After the supplies and bias currents ramp up from zero in 10 us, as the
+start-up bench runs them, a pixel at the foot of a column of 256 settles in
+186 to 229 us, and the far pixel in 168 to 234 us (run F). That misses the
+start-up limit of 200 us at tt and ss_cold. A slower supply ramp takes
+longer, and no bench of the project runs one. With a 200 us ramp at
+ss_cold, a scratch run on the full column showed HIT high, and hits
+missed, for several hundred microseconds after the ramp.
 
 Ports
 -----
@@ -299,7 +304,7 @@ foot's, where the bias lines are made.
      - 0
      - drawn
      - A
-   * - Settling after power-up in a column, foot / far pixel (us)
+   * - Settling after a 10 us supply ramp from zero in a column, foot / far pixel (us)
      - at most 200
      - 216 / 227, missed
      - 229 / 234, missed

@@ -64,7 +64,7 @@ the same figures as 6c0d7bb, the model's included.
 | Phase margin, Cdet 20 / 100 fF (deg) | at least 55 | 96.1 / 93.3 | 92.9 / 90.9 | 99.6 / 95.1 | extracted | met |
 | Supply current (uA) | at most 12 | 5.54 | | | extracted | met |
 | Hit counting errors | 0 | 0 | 0 | 0 | extracted | met |
-| Settling after the supply ramp, loaded column (us) | at most 200 | 216.3 | 229.3 | 185.8 | extracted | missed at tt and ss_cold, listed |
+| Settling after a 10 us supply ramp from zero, loaded column (us) | at most 200 | 216.3 | 229.3 | 185.8 | extracted | missed at tt and ss_cold, listed |
 | Model ToT error at 10 ke- (%) | at most 10 | 3.31 | 7.52 | 2.80 | model against extracted | met |
 | Trim logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | met |
 | Trim logic setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 17.57 / 0.092 | | | routed | met |
@@ -72,7 +72,7 @@ the same figures as 6c0d7bb, the model's included.
 | Preamplifier current, foot / far pixel (uA) | 3.6 to 4.4 | 3.97 / 3.80 | 3.98 / 3.78 | 3.94 / 3.79 | extracted | met (project row) |
 | Time walk at ss, 1.14 V and 85 C (ns) | at most 25 | | 24.07 | | extracted | met (project row) |
 | Time walk, far pixel (ns) | at most 25 | 21.1 | 17.8 | 24.0 | extracted | met (project row) |
-| Settling after the supply ramp, far pixel (us) | at most 200 | 227.2 | 233.7 | 168.1 | extracted | missed at tt and ss_cold, listed (project row) |
+| Settling after a 10 us supply ramp from zero, far pixel (us) | at most 200 | 227.2 | 233.7 | 168.1 | extracted | missed at tt and ss_cold, listed (project row) |
 | HIT firings on 10 mV steps of the pixel's VDD, and of its VSS with the sensor's return | 0 | 0 | 0 | 0 | extracted | met (project row) |
 | HIT firings of a quiet pixel on 20 and 100 ke- in its neighbour | 0 | 0 | 0 | 0 | two extracted | met (project row) |
 | Test charge against the nominal (%) | at most 2 | 0.01 | 0.03 | 0.01 | extracted wiring | met (project row) |
