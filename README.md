@@ -382,7 +382,8 @@ of 256 with its neighbours. Every locked row and every project row is met
 at every corner, except the start-up of the column and of its far pixel at
 tt and ss_cold (216 to 234 us against 200 us), and the two stretch rows
 (ENC 100 e-, stable threshold 600 e-), which are printed and gate nothing.
-`signoff/pending` lists the start-up rows, three cases found at the
-crossing corners (the start-up and the far pixel's walk at 85 C, and the
-trim range at ss_cold) and the tile with its bump landing, its rails and
+`signoff/pending` lists the start-up rows, the planted fault
+`short_hold_cap`, which can catch nothing while its row fails, three cases
+found at the crossing corners (the start-up and the far pixel's walk at
+85 C, and the trim range at ss_cold) and the tile with its bump landing, its rails and
 the 2 x 2 array, which is planned and not drawn yet.
