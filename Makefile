@@ -7,7 +7,7 @@ MAGIC ?= magic
 OPENVAF ?= openvaf
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := signoff/pixel.toml signoff/pixel_layout.toml
-CROSSINGS := ss_hot_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+CROSSINGS := ss_hot_low,ss_hot_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 
 .PHONY: all function test unit layout model signoff blocks crossings noise-terms curves clean
 

@@ -20,6 +20,11 @@ extracted pixel, and the block benches on the blocks' schematics.
      - 1.14
      - 85
      - wcs
+   * - ss_hot_high
+     - ss
+     - 1.26
+     - 85
+     - wcs
    * - ff_hot_low
      - ff
      - 1.14
@@ -208,7 +213,8 @@ Earlier runs of these corners found the precomparator pair out of
 saturation at ss_hot_low (mended by raising VREF through the VBR master)
 and a walk of 29.5 ns there. The redrawn comparator and the mended
 preamplifier bias bring that walk to 24.1 ns, and it is now a project row
-of ``signoff/pixel.toml`` (``time_walk_hot_low``).
+of ``signoff/pixel.toml`` (``time_walk_ss_hot``, which also runs 1.26 V
+and the far pixel).
 
 Three cases of this run are listed in ``signoff/pending``. The trim range
 covers 2.93 sigma of the untrimmed spread at ss_cold, against 3 at -40 C,

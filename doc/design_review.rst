@@ -235,7 +235,8 @@ with the tile.
      - The common-source device is half the mirror device's width at half
        its current, so it switches at the mirror's balance, and the pair
        takes 0.8 uA of the 1.0 uA.
-     - Project row ``time_walk_hot_low`` (``walk`` at ss, 1.14 V and 85 C).
+     - Project row ``time_walk_ss_hot`` (``walk`` at ss and 85 C, at 1.14
+       and 1.26 V, at the foot and the far pixel).
        ``comparator_block`` prints the switching point against the balance.
    * - The column's masters had only driven one pixel. With the loads of
        31 more, start-up took 337 us at ss_cold.
