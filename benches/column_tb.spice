@@ -12,7 +12,7 @@
 
 * bias currents, k times one copy's on driven lines
 .param ib_csa=4u ib_cas=2u ib_fb=30n ib_lp=15n ib_fbk=4u
-.param ib_pc=0.1u ib_cmp=0.5u ib_dac=12n ib_br=5n ib_hold=2.5n
+.param ib_pc=0.135u ib_cmp=0.5u ib_dac=16.2n ib_br=5n ib_hold=2.5n
 .param k_fb=32 k_lp=32 k_pc=8 k_cmp=4 k_dac=64 k_br=64
 
 * Supplies, the pixel's apart so that its current can be read. Its rails

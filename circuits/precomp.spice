@@ -16,7 +16,7 @@ XRP INP VBR VREF VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0
 XRN1 INN VBR VTH VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XRN2 INN VBR VTH VSS sg13_lv_nmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* tail, 7 times the 1u/2u master, 0.7 uA
+* tail, 7 times the 1u/2u master, 0.84 uA at tt
 XMT TAIL VBP_PC VDD VDD sg13_lv_pmos w=7u l=2u ad=2.38p as=2.38p pd=14.68u ps=14.68u
 
 * Pair in weak inversion, 2 um2 each for 1.6 mV of offset. A larger pair
@@ -24,14 +24,12 @@ XMT TAIL VBP_PC VDD VDD sg13_lv_pmos w=7u l=2u ad=2.38p as=2.38p pd=14.68u ps=14
 XMP OUTN INP TAIL VDD sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMN OUTP INN TAIL VDD sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* Diode loads in moderate inversion. W/L = 1/42 brings their gm down to 0.4
-* of the pair's for a gain of 2.1 to 2.7, while OUTP/OUTN stay low enough
-* to leave 160 mV on the comparator's tail at ss_cold. 0.15u/6.3u has a
-* third of the gate of 0.26u/11u at the same W/L. The loads' own gates load
-* OUTP and OUTN, and the walk of the drawn pixel reached 24.9 ns at ff_hot
-* with the longer loads.
-XLP OUTP OUTP VSS VSS sg13_lv_nmos w=0.15u l=6.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XLN OUTN OUTN VSS VSS sg13_lv_nmos w=0.15u l=6.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* Diode loads in moderate inversion. W/L = 1/31 brings their gm to about
+* 0.4 of the pair's for a gain of 2.1 to 2.5, while OUTP/OUTN stay low
+* enough to leave 0.12 V on the comparator's tail at ss_cold. Minimum width
+* keeps their gates, which load OUTP and OUTN, small.
+XLP OUTP OUTP VSS VSS sg13_lv_nmos w=0.15u l=4.7u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XLN OUTN OUTN VSS VSS sg13_lv_nmos w=0.15u l=4.7u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * tail line to the pixel's VDD
 XDP VDD VBP_PC VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u

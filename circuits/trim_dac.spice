@@ -14,7 +14,7 @@ XIN3 TB3 TRIM3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u
 XIP4 TB4 TRIM4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XIN4 TB4 TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* Unit sources, 3 nA each from the master's 0.3u/4u fingers. 1.2 um2 and
+* Unit sources, 4 nA each from the master's 0.3u/4u fingers. 1.2 um2 and
 * 0.3u of width keep a unit within 4%, so the MSB is within 0.2 LSB. Every
 * unit is its own device so that each draws its own mismatch.
 XU0_0 S0 VBP_DAC VDD VDD sg13_lv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u

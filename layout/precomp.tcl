@@ -35,7 +35,7 @@ proc draw_precomp {} {
     set dummy [magic::gencell_makecell $pmos w 1 l 1 botc 0 viasrc 0 viadrn 0 viagate 0]
     set tail [magic::gencell_makecell $pmos w 3.5 l 2 nf 2 botc 0 viagate 0 polycov 80]
     set decap [magic::gencell_makecell $pmos w 2 l 2 botc 0 viasrc 0 viadrn 0 viagate 0 polycov 70]
-    set load [magic::gencell_makecell $nmos w 0.15 l 6.3 botc 0 viagate 0 polycov 90]
+    set load [magic::gencell_makecell $nmos w 0.15 l 4.7 botc 0 viagate 0 polycov 90]
     set element [magic::gencell_makecell $nmos w 0.15 l 5 botc 0 viagate 0 polycov 90]
     set coupling [magic::gencell_makecell sg13g2::cap_cmim w 4.4 l 4.4]
     set source [magic::gencell_makecell $pmos w 0.15 l 12 botc 0 viasrc 0 viadrn 0 viagate 0 polycov 90]
@@ -49,8 +49,8 @@ proc draw_precomp {} {
 
     # place devices
     foreach {cell name x y orient} [list \
-        $load     XLP 9.8 1.35 0 \
-        $load     XLN 9.8 2.85 0 \
+        $load     XLP 9.0 1.35 0 \
+        $load     XLN 9.0 2.85 0 \
         $coupling XCCP 4.15 3.5 0 \
         $coupling XCCN 10.75 3.5 0 \
         $element  XRP 1.74 10.17 270 \
@@ -89,16 +89,16 @@ proc draw_precomp {} {
     # tie load sources to VSS and make them diodes
     layout_paint m1 6.28 0.3 6.58 2.86
     layout_paint m2 6.33 1.105 6.53 2.895
-    layout_paint m1 12.55 1.145 13.32 1.635
-    layout_paint m1 12.55 2.645 13.32 3.135
+    layout_paint m1 11.03 1.145 11.72 1.635
+    layout_paint m1 11.03 2.645 11.72 3.135
 
     # shield OUTP from OUTN between the loads
-    layout_paint m1 6.28 1.96 12.1 2.16
+    layout_paint m1 6.28 1.96 11.72 2.16
 
     # wire OUTP and OUTN from the loads to their ports
-    layout_paint m2 13.07 1.15 $width 1.55
+    layout_paint m2 11.47 1.15 $width 1.55
     layout_pin OUTP [expr {$width - 0.6}] 1.0 $width 1.6
-    layout_paint m2 13.07 2.61 $width 2.95
+    layout_paint m2 11.47 2.61 $width 2.95
     layout_pin OUTN [expr {$width - 0.6}] 2.35 $width 2.95
 
     # wire OUTP down from the middle drain
