@@ -9,8 +9,10 @@ RESOLUTION = 10.0
 TARGET = 1000.0
 TOLERANCE = 20.0
 
-# global threshold search, in volts
-DVTH_LOW = 0.0
+# Global threshold search, in volts. The low end lies below zero, where
+# HIT rests firmly high, because at zero the precomparator sits near the
+# comparator's balance and Newton found no operating point there.
+DVTH_LOW = -5e-3
 DVTH_HIGH = 0.05
 DVTH_STEP = 0.25e-3
 

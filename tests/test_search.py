@@ -86,6 +86,22 @@ def test_setting_refines_a_steep_slope():
     assert abs(pixel.threshold_at(setting, 16, 0.0) - 1000) <= 20
 
 
+# the global search never probes the balance at zero
+def test_setting_search_keeps_away_from_zero():
+    pixel = SyntheticPixel(offset=300.0, gain=40e3)
+    probed = []
+    decide = pixel.decide
+
+    def recording(charge, params):
+        probed.append(params["dvth"])
+        return decide(charge, params)
+
+    pixel.decide = recording
+    pixel.tune(target=1000, tolerance=20)
+    assert min(probed) < 0
+    assert all(abs(setting) > 1e-3 for setting in probed)
+
+
 def test_setting_out_of_reach_fails():
     with pytest.raises(SearchError):
         find_setting(lambda setting: True, lambda setting, low, high: 0.0, 1000, 0.0, 0.05, 1e-3, 20)
