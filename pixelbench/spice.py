@@ -84,7 +84,9 @@ FAILURE_PATTERNS = [
 ]
 
 # Gmin stepping may pass through a singular matrix on its way to an
-# operating point, which counts only if the stepping does not complete.
+# operating point, which counts only if the stepping does not complete. A
+# singular matrix reported just before the stepping starts is the one that
+# started it, and counts the same way.
 GMIN_START = re.compile(r"starting dynamic gmin stepping", re.IGNORECASE)
 GMIN_DONE = re.compile(r"dynamic gmin stepping completed", re.IGNORECASE)
 SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
@@ -114,6 +116,11 @@ def check_log(text):
             done = next((later for later in range(index + 1, len(lines)) if GMIN_DONE.search(lines[later])), None)
             if done is not None:
                 stepping.update(range(index + 1, done))
+                before = index - 1
+                while before >= 0 and not lines[before].strip():
+                    before -= 1
+                if before >= 0 and SINGULAR.search(lines[before]):
+                    stepping.add(before)
     for index, line in enumerate(lines):
         if stopped and any(noise.search(line) for noise in STOP_NOISE):
             continue
@@ -213,7 +220,7 @@ def used_subcircuits(text):
 
 
 def pixel_hits(text):
-    """HIT nodes of the pixel instances in a fixture, in the order given."""
+    """Instance name and HIT node of each pixel instance in a fixture, in the order given."""
     hits = []
     for line in join_continuations(text):
         if line[:1].lower() != "x":
@@ -222,7 +229,7 @@ def pixel_hits(text):
         if tokens[-1].lower() == "pixel":
             if len(tokens) < 5:
                 raise BenchError(f"pixel instance without a HIT node: {line}")
-            hits.append(tokens[3].lower())
+            hits.append((tokens[0].lower(), tokens[3].lower()))
     return hits
 
 
@@ -393,9 +400,12 @@ class Simulator:
         order = ["header.spice", "cells.spice", "kit.spice", "pixel.spice"] + list(fixture)
         refuse_redefinitions({name: texts[name] for name in order})
 
-        # guess every pixel's HIT when Newton fails, or the body's own hit
-        # where the fixture holds no pixel, as the block fixtures
-        self.hits = pixel_hits("\n".join(files.values())) or ["hit"]
+        # Guess every pixel's HIT and its comparator's second stage when
+        # Newton fails, because near the comparator's balance HIT alone did
+        # not lead it to a solution. A block fixture's body drives hit.
+        stage = "xcmp_y" if self.extracted else "xcmp.y"
+        pixels = pixel_hits("\n".join(files.values()))
+        self.guesses = [(hit, f"{instance}.{stage}") for instance, hit in pixels] or [("hit", None)]
         for name in order:
             (self.folder / name).write_text(texts[name])
         self.includes = [self.folder / name for name in order]
@@ -404,8 +414,8 @@ class Simulator:
         """Run one deck and return its waveforms and whether a stop condition ended it.
 
         Where Newton finds no operating point, the run is repeated with the
-        HIT of every pixel in the fixture set first high, then low, as a
-        starting guess. A transient operating point is never taken, since it
+        HIT of every pixel in the fixture set first high, then low, and its
+        comparator's second stage the other way, as a starting guess. A transient operating point is never taken, since it
         can leave a latch or the comparator undecided.
         """
         self.runs += 1
@@ -417,8 +427,14 @@ class Simulator:
         # this pixel and wastes about a sixth of each run before it gives up.
         lines += [".options noinit noopiter"]
         lines += body
-        guesses = [[]] + [[".nodeset " + " ".join(f"v({hit})={level:.6g}" for hit in self.hits)]
-                          for level in (self.setup.vdd, 0.0)]
+        guesses = [[]]
+        for level in (self.setup.vdd, 0.0):
+            nodes = []
+            for hit, stage in self.guesses:
+                nodes.append(f"v({hit})={level:.6g}")
+                if stage:
+                    nodes.append(f"v({stage})={self.setup.vdd - level:.6g}")
+            guesses.append([".nodeset " + " ".join(nodes)])
         before = cpu_seconds()
         try:
             for attempt, guess in enumerate(guesses):

@@ -83,12 +83,15 @@ def test_failed_logs_raise(cases, name):
         check_log((cases / name).read_text())
 
 
-# a singular matrix passed through while gmin stepping completes
-def test_singular_matrix_inside_completed_gmin_stepping_passes(cases):
-    assert check_log((cases / "log_gmin_singular.txt").read_text()) is False
+# a singular matrix passed through while gmin stepping completes, or that started it
+@pytest.mark.parametrize("name", ["log_gmin_singular.txt", "log_singular_before_gmin.txt"])
+def test_singular_matrix_of_completed_gmin_stepping_passes(cases, name):
+    assert check_log((cases / name).read_text()) is False
 
 
-@pytest.mark.parametrize("name", ["log_gmin_unfinished.txt", "log_singular_after_gmin.txt"])
+@pytest.mark.parametrize(
+    "name", ["log_gmin_unfinished.txt", "log_singular_after_gmin.txt", "log_singular_before_failed_gmin.txt"]
+)
 def test_singular_matrix_outside_completed_gmin_stepping_fails(cases, name):
     with pytest.raises(BenchError):
         check_log((cases / name).read_text())
@@ -271,6 +274,13 @@ def test_simulator_falls_back_to_the_schematic(tmp_path, cases):
     assert "XCSA" in (tmp_path / "walk" / "pixel.spice").read_text()
 
 
+# the second stage's node as each netlist names it
+def test_guess_nodes_follow_the_netlist(tmp_path, cases):
+    assert simulator_with(tmp_path / "drawn", cases, EXTRACTED_PIXEL).guesses == [("hit", "xdut.xcmp_y")]
+    schematic = simulator_with(tmp_path / "schematic", cases, ".subckt csa IN OUT\n.ends\n")
+    assert schematic.guesses == [("hit", "xdut.xcmp.y")]
+
+
 def test_simulator_refuses_a_netlist_with_two_pixels(tmp_path, cases):
     with pytest.raises(BenchError):
         simulator_with(tmp_path, cases, EXTRACTED_PIXEL + SCHEMATIC_PIXEL)
@@ -295,7 +305,11 @@ def test_failed_operating_point_is_retried_with_hit_guesses(tmp_path, cases, mon
 
     monkeypatch.setattr("pixelbench.spice.run_deck", fake_run)
     simulator.run("test", {}, [], [], [])
-    assert seen == [("run001", []), ("run001_1", [".nodeset v(hit)=1.2"]), ("run001_2", [".nodeset v(hit)=0"])]
+    assert seen == [
+        ("run001", []),
+        ("run001_1", [".nodeset v(hit)=1.2 v(xdut.xcmp_y)=0"]),
+        ("run001_2", [".nodeset v(hit)=0 v(xdut.xcmp_y)=1.2"]),
+    ]
 
 
 def test_column_guesses_set_every_pixel_hit(tmp_path, cases, monkeypatch):
@@ -314,13 +328,16 @@ def test_column_guesses_set_every_pixel_hit(tmp_path, cases, monkeypatch):
     monkeypatch.setattr("pixelbench.spice.run_deck", fake_run)
     with pytest.raises(OperatingPointFailed):
         simulator.run("test", {}, [], [], [])
-    assert seen == [".nodeset v(hit)=1.2 v(hitr)=1.2 v(hitn)=1.2", ".nodeset v(hit)=0 v(hitr)=0 v(hitn)=0"]
+    assert seen == [
+        ".nodeset v(hit)=1.2 v(xdut.xcmp_y)=0 v(hitr)=1.2 v(xrest.xcmp_y)=0 v(hitn)=1.2 v(xnear.xcmp_y)=0",
+        ".nodeset v(hit)=0 v(xdut.xcmp_y)=1.2 v(hitr)=0 v(xrest.xcmp_y)=1.2 v(hitn)=0 v(xnear.xcmp_y)=1.2",
+    ]
 
 
 # HIT nodes of the pixel instances
 def test_pixel_hits_in_order():
     text = "XDUT in inj hit t4 pixel\nXREST inr injr hitr t4\n+ pixel m=255\nXCNT a b hit c dff\n"
-    assert pixel_hits(text) == ["hit", "hitr"]
+    assert pixel_hits(text) == [("xdut", "hit"), ("xrest", "hitr")]
 
 
 def test_pixel_instance_without_hit_fails():
