@@ -3,8 +3,8 @@ Crossing corners
 
 The locked corners pair slow transistors with the cold end and fast ones with
 the hot end. The ranges of the specification also allow the crossings below,
-and each block's shortest bench was run once at each of them with
-``make crossings``, outside CI. The pixel benches ran on the drawn and
+and each block's shortest bench was run once at each of them with the
+commands of ``make crossings``, outside CI. The pixel benches ran on the drawn and
 extracted pixel, and the block benches on the blocks' schematics.
 
 .. list-table::
@@ -44,20 +44,18 @@ extracted pixel, and the block benches on the blocks' schematics.
 Results
 -------
 
-All figures but the start-up come from one ``make crossings`` on commit
-e437d51, whose circuits and layout are those of the results in the README
-(commit 6c0d7bb). The start-up comes from ``signoff sim -j 2
-signoff/crossings.toml startup --corner
-ss_hot_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs`` on commit 61d80ba, on the
-same circuits, with a column fixture that counts the MIM capacitors of the
-other 255 pixels 255 times (that of e437d51 counted each of them once). The pixel benches ran on the drawn and extracted pixel at the end
-of 14 mm of column line, and ``startup``, ``supply`` and ``current`` with the
-other 255 pixels on every line. The block benches ran on the blocks'
-schematics. A figure outside its limit or target is marked "missed". The
-first ``signoff sim`` of the target ended with an error status because rows
-were missed, so the trim run of the same target was started by hand
-(``signoff sim -j 8 --out build/signoff/trim_cold signoff/pixel.toml trim
---corner ss_cold``).
+All figures come from ``signoff sim -j 4 signoff/crossings.toml
+feedback_block precomp_block comparator_block loop noise current startup
+function supply walk --corner
+ss_hot_low,ss_hot_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs`` on commit
+0767ff5, whose circuits and layout are those of the results in the README.
+The pixel benches ran on the drawn and extracted pixel at the end of 14 mm
+of column line, and ``startup``, ``supply`` and ``current`` with the other
+255 pixels, all their capacitors counted, on every line. The block benches
+ran on the blocks' schematics. A figure outside its limit or target is
+marked "missed". The walk at 85 C was also run at both supplies on every
+crossing corner (the project row ``time_walk_ss_hot`` applied to each), and
+the longest was the far pixel's 23.9 ns at ss_hot_low.
 
 .. list-table::
    :header-rows: 1
@@ -65,52 +63,61 @@ were missed, so the trim run of the same target was started by hand
    * - Bench and figure
      - Limit or target
      - ss_hot_low
+     - ss_hot_high
      - ff_hot_low
      - ss_cold_bcs
      - ff_hot_wcs
    * - ``walk``, time walk (ns)
      - at most 25
-     - 24.1
-     - 22.7
-     - 16.3
-     - 22.7
+     - 22.6
+     - 22.0
+     - 21.1
+     - 15.8
+     - 21.0
    * - ``walk``, time walk of the far pixel (ns)
      - at most 25
-     - 25.95, missed
-     - 24.0
-     - 17.2
-     - 24.0
+     - 23.9
+     - 23.4
+     - 22.2
+     - 16.7
+     - 22.1
    * - ``noise``, ENC at 100 fF (e- rms)
      - at most 150
-     - 129.8
-     - 134.3
-     - 102.3
-     - 135.9
+     - 128.8
+     - 129.0
+     - 131.9
+     - 100.8
+     - 133.4
    * - ``loop``, phase margin at 20 / 100 fF (deg)
      - at least 55
-     - 98.4 / 99.9
-     - 99.8 / 95.6
-     - 93.8 / 88.1
-     - 96.8 / 95.7
+     - 98.5 / 99.7
+     - 97.6 / 97.3
+     - 99.8 / 95.4
+     - 93.8 / 87.8
+     - 96.8 / 95.5
    * - ``current``, supply current (uA)
      - at most 12
-     - 5.49
-     - 5.50
-     - 5.49
-     - 5.55
+     - 5.74
+     - 5.81
+     - 5.75
+     - 5.74
+     - 5.80
    * - ``current``, preamplifier current, foot / far pixel (uA)
      - 3.6 to 4.4
      - 3.95 / 3.79
-     - 3.93 / 3.78
+     - 3.97 / 3.81
+     - 3.93 / 3.77
      - 3.99 / 3.79
      - 3.94 / 3.78
    * - ``startup``, settling time, foot / far pixel (us)
      - at most 200
-     - 306.7 / 318.6, missed
-     - 147.3 / 88.9
-     - 200.4 / 202.9, missed
-     - 222.0 / 205.4, missed
+     - 282.3 / 293.7, missed
+     - 289.1 / 300.4, missed
+     - 157.9 / 94.1
+     - 192.7 / 194.3
+     - 228.1 / 213.1, missed
    * - ``function``, counting errors
+     - 0
      - 0
      - 0
      - 0
@@ -122,111 +129,117 @@ were missed, so the trim run of the same target was started by hand
      - 0
      - 0
      - 0
+     - 0
    * - ``feedback_block``, low-pass time constant, 0 / 10 nA (us)
      - at least 10
      - 42.1 / 24.1
+     - 44.9 / 27.2
      - 30.2 / 19.6
      - 29.6 / 18.5
      - 33.9 / 21.7
    * - ``feedback_block``, baseline shift with 10 nA (mV)
      - about 30
      - 60.5
+     - 57.1
      - 57.7
      - 40.6
      - 57.6
    * - ``feedback_block``, ToT(10 ke-), 0 / 10 nA (ns)
      - about 110 / 160
      - 226 / 330
+     - 179 / 232
      - 166 / 221
-     - 134 / 185
+     - 135 / 185
      - 174 / 229
    * - ``precomp_block``, high-pass time constant (us)
      - 20 to 60
-     - 30.9
-     - 25.2
-     - 18.1, missed
-     - 29.7
+     - 31.3
+     - 31.4
+     - 25.6
+     - 18.3, missed
+     - 30.3
    * - ``precomp_block``, differential gain
      - 2 to 4
-     - 2.26
-     - 2.66
-     - 2.51
-     - 2.68
+     - 2.12
+     - 2.31
+     - 2.49
+     - 2.28
+     - 2.50
    * - ``precomp_block``, tail margin, precomparator / comparator (V)
      - at least 0.1
-     - 0.42 / 0.20
-     - 0.49 / 0.47
-     - 0.43 / 0.13
-     - 0.59 / 0.59
+     - 0.40 / 0.20
+     - 0.51 / 0.31
+     - 0.47 / 0.47
+     - 0.42 / 0.12
+     - 0.58 / 0.58
    * - ``precomp_block``, undershoot after 20 ke- (mV)
      - at most 5
      - 0.22
-     - 0.31
-     - 0.25
+     - 0.22
+     - 0.30
+     - 0.26
      - 0.25
    * - ``comparator_block``, delay at 10 / 100 mV overdrive (ns)
      - at most 10 at 10 mV
-     - 16.0 / 4.8, missed
+     - 16.1 / 4.8, missed
+     - 15.7 / 4.6, missed
      - 12.7 / 3.9, missed
-     - failed to run
+     - 14.2 / 4.7, missed
      - 12.8 / 3.9, missed
    * - ``comparator_block``, switching point against the balance (mV)
      - near 0
      - 0.10
+     - 0.01
      - -0.95
-     - failed to run
+     - 0.99
      - -1.03
 
-The ``comparator_block`` run at ss_cold_bcs stopped with a timestep too
-small on the comparator's master at the foot (``vbp_cmp_foot``), so it gave
-no figure there.
 
 Trim range at ss_cold
 ---------------------
 
 The trim step referred to the input shrinks in the cold while the offsets
 do not, so the trim bench ran all 30 mismatch samples at ss_cold, each
-with its thresholds at codes 0 and 31, on the drawn and extracted pixel.
-Sample 3 stopped: Newton found no operating point for one of its runs,
-also with HIT set high and low as a starting guess, and the bench refuses a
-transient operating point. The figures below are over the other 29
-samples, from their printed values.
+with its thresholds at codes 0 and 31, on the drawn and extracted pixel
+(``signoff sim -j 4 signoff/pixel.toml trim --corner ss_cold`` on commit
+0767ff5).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - ss_cold, 29 of 30 samples
+     - ss_cold, 30 samples
    * - Threshold dispersion before trim (e- rms)
-     - 366.4
+     - 382.9
    * - Half range, mean of codes 0 and 31 about code 16 (e-)
-     - 1075.2
+     - 1140.0
    * - Half range over the untrimmed spread (sigma)
-     - 2.93, missed (at least 3 at -40 C)
+     - 2.98, missed (at least 3 at -40 C)
    * - Threshold dispersion after trim (e- rms)
-     - 26.4, at most 80
+     - 25.2, at most 80
 
 Cases found and their fate
 --------------------------
 
 Earlier runs of these corners found the precomparator pair out of
 saturation at ss_hot_low (mended by raising VREF through the VBR master)
-and a walk of 29.5 ns there. The redrawn comparator and the mended
-preamplifier bias bring that walk to 24.1 ns, and it is now a project row
-of ``signoff/pixel.toml`` (``time_walk_ss_hot``, which also runs 1.26 V
-and the far pixel).
+and a walk of 29.5 ns there, which the redrawn comparator and the mended
+preamplifier bias brought to 24.1 ns. The far pixel's walk there then
+missed its limit, at 25.95 ns, and at ss_hot_high at 25.06 ns. The
+precomparator, now at its whole current budget with shorter loads, brings
+it to 23.9 and 23.4 ns, and the walk at ss and 85 C, at both supplies and
+at the foot and the far pixel, is a project row of ``signoff/pixel.toml``
+(``time_walk_ss_hot``).
 
-Three cases of this run are listed in ``signoff/pending``. The trim range
-covers 2.93 sigma of the untrimmed spread at ss_cold, against 3 at -40 C,
-because the untrimmed spread grew with the filters of this step (343 e- at
-tt, 296 e- before). The start-up on
-the loaded column takes 307 us at ss_hot_low (319 us at the far pixel),
-222 us at ff_hot_wcs (205 us) and 200.4 us at ss_cold_bcs (203 us). It
-misses its limit at tt and ss_cold too, where it is listed as well. The far
-pixel's walk at ss_hot_low is 25.95 ns, close to its limit at the locked
-corners too (up to 24.0 ns). The precomparator's high pass is 18.1 us at
+Two cases of this run are listed in ``signoff/pending``. The trim range
+covers 2.98 sigma of the untrimmed spread at ss_cold, against 3 at -40 C,
+because the untrimmed spread grew with the filters of the pixel in its
+column. The start-up on the loaded column takes 282 us at ss_hot_low
+(294 us at the far pixel), 289 us at ss_hot_high (300 us) and 228 us at
+ff_hot_wcs (213 us), and it misses its limit at tt and ss_cold too, where
+it is listed as well. The precomparator's high pass is 18.3 us at
 ss_cold_bcs, below its 20 us target since the element current was raised
-for the start-up, with an undershoot after 20 ke- still only 0.25 mV. The
+for the start-up, with an undershoot after 20 ke- still only 0.26 mV. The
 comparator's delay at 10 mV of overdrive misses its design target at every
 corner, as at the locked corners, and the walk row is what binds it. The
 ToT and baseline-shift targets of the feedback are missed as at the locked

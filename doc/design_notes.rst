@@ -339,8 +339,8 @@ Walk of the drawn pixel at its limit
    The first extraction gave a walk of 24.9 ns at ff_hot, against 20.7 ns
    on the schematic. The wiring left 14 fF on OUTP and 12 fF on OUTN, where the
    schematic estimated 2 fF, and the loads' own 2.9 um2 gates came on top.
-   The loads are now 0.15u/6.3u, the same W/L with a third of the gate,
-   and the walk on the drawn pixel is 21.3, 22.4 and 23.2 ns at tt,
+   The loads became 0.15u/6.3u, the same W/L with a third of the gate,
+   and the walk on the drawn pixel was 21.3, 22.4 and 23.2 ns at tt,
    ss_cold and ff_hot (``signoff sim`` of ``walk``). The smaller loads
    raise the untrimmed spread to 261 e- rms (30 samples on the drawn pixel,
    CI run of commit a02fc7a) from 207 e- before, and the half range still
@@ -358,10 +358,43 @@ Walk missed at ss, 85 C and 1.14 V
    a 0.6/0.4 uA split between the comparator's pair and its second stage
    (26.0 ns, not kept) and the shorter precomparator loads (25.0 ns, kept).
    A common-source device two or three times wider gave no gain on the
-   drawn pixel, because its gate loads X. The case stays open in
-   ``signoff/pending``. A second stage that trips at the mirror's own level
-   would remove the dependence on the short device's threshold.
+   drawn pixel, because its gate loads X. A second stage that trips at the
+   mirror's own level would remove the dependence on the short device's
+   threshold (see "Second stage switched above the mirror's balance").
 
+
+Far pixel's walk at ss and 85 C
+   The far pixel (rails 10 mV inside the foot's) gave 25.95 ns at ss, 85 C
+   and 1.14 V, and 25.06 ns at 1.26 V, a condition that no bench had run.
+   Waveforms of the far pixel at 1.26 V showed where the small hit loses
+   time: after 1.5 ke- the precomparator's output lagged its input by
+   about 11 ns at half height, against OUT's 13 ns rise, since each diode
+   load charged about 30 fF with 2.2 uS. The comparator's X then needed
+   12.4 ns to reach D1 (5.4 ns after 20 ke-) and Y 5.2 ns more (2.2 ns).
+   Scratch runs on the extracted netlist at that condition, each with the
+   threshold searched again, gave these changes of the walk: 4 fF less on
+   OUTP and OUTN, -0.35 ns; 1 fF less on X, -0.52 ns; 2 fF less on D1 or
+   1 fF less on Y, under 0.1 ns; the comparator's tail at 0.96 uA, beyond
+   its budget, -0.48 ns; a second stage of 0.3u or 0.2u at 0.15 or 0.1 uA,
+   its current moved to the tail, no gain. The precomparator drew 0.72 uA
+   of its 1 uA. Raising its tail to 0.84 uA (``ib_pc`` 0.135 uA) with the
+   DAC units at 4 nA (``ib_dac`` 16.2 nA, so that the trim range in
+   electrons stays) gave 24.56 ns at 1.14 V, but the higher diode voltage
+   took the pair's drains up to its tail: the gain fell to 1.29 at ss,
+   1.14 V, 85 C and the comparator's tail kept 88 mV at ss_cold
+   (``precomp_block``). The loads are now 0.15u/4.7u, so that W/L grows
+   with the current and OUTP and OUTN stay where they were, and their
+   gates are smaller. The gain is 2.1 to 2.5 and the comparator's tail
+   keeps 0.12 V at ss_cold, and the far pixel's walk is 24.0 ns at ss,
+   85 C, 1.14 V and 23.4 ns at 1.26 V (``make crossings``, see the
+   crossing corners).
+
+Global threshold search at the comparator's balance
+   With the precomparator at its whole budget, ``supply`` at ss, 85 C and
+   both supplies found no operating point at dVTH = 0, also with every
+   HIT guessed high or low. There the precomparator sits near the
+   comparator's balance. The search now starts at -5 mV, where HIT rests
+   firmly high, and Newton converges after gmin stepping.
 
 Gain from offload sources drifted
    Current sources in parallel with the diode loads raised the gain, but
@@ -400,9 +433,11 @@ Signal lost to the pair's tail
 DAC step too large
    The DAC was first sized for 40 mV per ke- at OUT, but the shaped pulse
    gives about 22 mV per ke- at the threshold, so a step was 102 e-.
-   ``ib_dac`` was lowered from 16 to 12 nA. The half range is now 1083 e-
-   at tt, a step of about 70 e- (``trim``, mean of 30 samples in the
-   ``signoff run`` of commit d475d18).
+   ``ib_dac`` was lowered from 16 to 12 nA, which gave a half range of
+   1083 e- at tt, a step of about 70 e- (``trim``, mean of 30 samples in
+   the ``signoff run`` of commit d475d18). It went up to 16.2 nA again with
+   the precomparator's tail, in the same ratio, so that the step in
+   electrons stays.
 
 Gate leakage into the high-resistance inputs
    The pair's gates leak about 1.5 pA at 27 C into the 1 GOhm input nodes,

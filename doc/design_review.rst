@@ -299,3 +299,8 @@ with the tile.
      - One ``cap_cmim`` with ``m`` in the fixture makes ngspice multiply
        them.
      - ``tests/test_column_load.py``
+   * - The far pixel's walk at ss and 85 C was 25.95 ns at 1.14 V and
+       25.06 ns at 1.26 V, which no bench ran.
+     - Walk row missed in range
+     - The precomparator takes its whole 1 uA, with 0.15u/4.7u loads.
+     - Project row ``time_walk_ss_hot``.
