@@ -183,7 +183,7 @@ that every pixel sees its own device's gate voltage. The column draws
      - 1
      - rppd resistor, about 0.42 V
    * - VBP_PC
-     - 0.1 uA out
+     - 0.135 uA out
      - 8
      - PMOS diode, 1:7 to the precomparator tail
    * - VBP_CMP
@@ -191,9 +191,9 @@ that every pixel sees its own device's gate voltage. The column draws
      - 4
      - PMOS diode, 1:1.6 to the comparator's tail
    * - VBP_DAC
-     - 12 nA out
+     - 16.2 nA out
      - 64
-     - PMOS diode, four DAC units of 3 nA
+     - PMOS diode, four DAC units of 4 nA
    * - VBR, VREF
      - 5 nA in
      - 64

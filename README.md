@@ -354,9 +354,9 @@ pixel still sees its own device's gate voltage.
 | VBP_FB | 30 nA out | 32 | PMOS diode, 1:1 to the feedback tail IK |
 | VBN_LP | 15 nA in | 32 | replica of the feedback's low-pass element over its diode |
 | VFBK | 4 uA in | 1 | rppd resistor, about 0.42 V |
-| VBP_PC | 0.1 uA out | 8 | PMOS diode, 1:7 to the precomparator tail |
+| VBP_PC | 0.135 uA out | 8 | PMOS diode, 1:7 to the precomparator tail |
 | VBP_CMP | 0.5 uA out | 4 | PMOS diode, 1:1.6 to the comparator's tail |
-| VBP_DAC | 12 nA out | 64 | PMOS diode, four DAC units (3 nA each) |
+| VBP_DAC | 16.2 nA out | 64 | PMOS diode, four DAC units (4 nA each) |
 | VBR, VREF | 5 nA in | 64 | follower replica of the precomparator's input elements, held at ground for about 70 us after power-up |
 | power-up hold | 2.5 nA out | 1 | its own PMOS master, which times the hold |
 
