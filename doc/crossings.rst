@@ -57,6 +57,35 @@ marked "missed". The walk at 85 C was also run at both supplies on every
 crossing corner (the project row ``time_walk_ss_hot`` applied to each), and
 the longest was the far pixel's 23.9 ns at ss_hot_low.
 
+The walk over the whole supply and temperature ranges comes from
+``signoff sim -j 6 signoff/pixel.toml walk --corner tt,ss_cold,ff_hot --at
+vdd=1.14,1.26 --at temp=-40,85`` on commit 252eab1, with the circuits of
+commit 0767ff5, at the foot and the far pixel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Walk, foot / far pixel (ns)
+     - 1.14 V, -40 C
+     - 1.26 V, -40 C
+     - 1.14 V, 85 C
+     - 1.26 V, 85 C
+   * - tt
+     - 15.4 / 16.2
+     - 15.3 / 16.1
+     - 21.5 / 23.0
+     - 21.6 / 23.0
+   * - ss, wcs passives
+     - 16.0 / 16.9
+     - 15.5 / 16.5
+     - 22.6 / 23.9
+     - 22.0 / 23.4
+   * - ff, bcs passives
+     - 15.0 / 16.0
+     - 14.9 / 15.8
+     - 21.1 / 22.2
+     - 20.8 / 22.2
+
 .. list-table::
    :header-rows: 1
 

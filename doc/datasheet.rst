@@ -7,7 +7,7 @@ devices. The sensor is bump-bonded to IN and delivers electrons. Each hit
 gives one HIT pulse, which rises when the signal crosses the pixel's
 threshold and stays high for a time over threshold (ToT) that grows with the
 charge. You count the HIT pulses, and can read their width for the energy.
-The pixel draws 5.5 uA at typical conditions (6.6 uW at 1.2 V, run A of the
+The pixel draws 5.8 uA at typical conditions (6.9 uW at 1.2 V, run A of the
 results below), holds 150 e- rms of noise or less at 100 fF of detector
 capacitance, works in a column of 256 with its neighbours, and measures
 53.9 um x 30.25 um.
@@ -52,7 +52,8 @@ Block diagram
        leakage through a 30 us low pass.
    * - Precomparator (``precomp``)
      - 1.0 uA with the DAC
-     - AC-coupled PMOS pair with NMOS diode loads and a gain of 2.4 to 2.7.
+     - AC-coupled PMOS pair with NMOS diode loads and a gain of 2.3 to 2.5.
+       The pair's tail takes 0.84 uA and the DAC 0.13 uA at tt.
        One input follows OUT, the other the baseline, and their
        high-resistance bias elements hold VREF and VTH with a high pass of
        about 20 us. It also holds the filters that tie the cascode gate
@@ -68,7 +69,8 @@ Block diagram
 
 The low-pass and high-pass time constants and the precomparator's gain come
 from the block benches on the schematic blocks at the three corners (commit
-6c0d7bb).
+252eab1), and the block currents from an idle transient of the drawn pixel
+at tt on the same commit.
 
 Operation
 ---------
@@ -76,9 +78,9 @@ Operation
 The column periphery (``pixel_bias``) turns ten bias currents into the bias
 lines of every pixel in the column. You set the global threshold with the
 voltage dVTH between VTH and VREF. At typical conditions, 1 ke- needs about
-11 mV (walk bench, run A of the results). The trim code of each pixel moves
+12 mV (walk bench, run A of the results). The trim code of each pixel moves
 its own threshold: code 16 is the untrimmed setting, and a higher code
-raises the threshold by about 84 e- a step (run A). The trim search logic finds
+raises the threshold by about 87 e- a step (run A). The trim search logic finds
 the codes of a column (see "Trim search logic" below).
 
 A falling step on INJ injects a test charge of Cinj times the step. Cinj is
@@ -86,17 +88,17 @@ A falling step on INJ injects a test charge of Cinj times the step. Cinj is
 count too. INJ must rest high and return on a ramp of 10 us or more, so that
 the opposite charge stays under 0.3 nA.
 
-HIT rises about 11 ns after 20 ke- and about 31 ns after 1.5 ke- at a 1 ke-
-threshold at tt (run A), and stays high for roughly 110 ns at 2 ke- and
-320 ns at 20 ke- (the ``model`` bench of run A). A large hit leaves the threshold slightly raised for
+HIT rises about 10 ns after 20 ke- and about 29 ns after 1.5 ke- at a 1 ke-
+threshold at tt (run A), and stays high for roughly 95 ns at 2 ke- and
+310 ns at 20 ke- (the ``model`` bench of run A). A large hit leaves the threshold slightly raised for
 tens of microseconds (`Recovery after a large hit`_). With sensor leakage
 the discharge current falls to (IK - Ileak)/2, so the ToT at 10 ke- grows
 by 33 to 45% at 10 nA (``feedback_block`` on the schematic blocks, commit
-6c0d7bb), while the threshold moves by 15.6 e- at most.
+252eab1), while the threshold moves by 15.6 e- at most.
 
 After the supplies and bias currents ramp up from zero in 10 us, as the
 start-up bench runs them, a pixel at the foot of a column of 256 settles in
-186 to 229 us, and the far pixel in 168 to 234 us (run F). That misses the
+189 to 217 us, and the far pixel in 173 to 221 us (run A). That misses the
 start-up limit of 200 us at tt and ss_cold. A slower supply ramp takes
 longer, and no bench of the project runs one. With a 200 us ramp at
 ss_cold, a scratch run on the full column showed HIT high, and hits
@@ -229,65 +231,65 @@ foot's, where the bias lines are made.
      - Run
    * - ENC, Cdet 100 fF (e- rms)
      - at most 150
-     - 121.9
-     - 104.1
-     - 133.9
+     - 120.3
+     - 102.6
+     - 131.4
      - drawn, .noise
      - A
    * - Threshold dispersion after trim (e- rms)
      - at most 80
-     - 32.2
+     - 30.3
      -
      -
      - drawn, 30 samples
      - A
    * - Threshold dispersion before trim (e- rms)
      - printed
-     - 343.2
+     - 356.1
      -
      -
      - drawn, 30 samples
      - A
    * - Time walk, 1.5 to 20 ke- at 1 ke- (ns)
      - at most 25
-     - 20.0
-     - 16.8
-     - 22.4
+     - 18.8
+     - 16.0
+     - 20.8
      - drawn
      - A
-   * - Time walk at 85 C and 1.14 V (ns)
+   * - Time walk at ss and 85 C, 1.14 / 1.26 V, foot / far pixel (ns)
      - at most 25
      -
-     - 24.1
+     - 22.6 / 23.9, 22.0 / 23.4
      -
      - drawn
      - A
    * - Time walk, far pixel (ns)
      - at most 25
-     - 21.1
-     - 17.8
-     - 24.0
+     - 20.1
+     - 16.9
+     - 22.2
      - drawn
      - A
    * - Threshold shift, 10 nA at 85 C, 1.14 / 1.26 V (e-)
      - at most 100
      - 9.4 / 15.6
-     - 3.1 / 9.4
+     - 3.1 / 3.1
      - 9.4 / 3.1
      - drawn
      - A
    * - Preamplifier phase margin, Cdet 20 / 100 fF (deg)
      - at least 55
-     - 96.1 / 93.3
-     - 92.9 / 90.9
-     - 99.6 / 95.1
+     - 96.1 / 93.1
+     - 93.0 / 90.7
+     - 99.6 / 94.9
      - drawn
      - A
    * - Supply current (uA)
      - at most 12
-     - 5.54
-     - 5.48
-     - 5.56
+     - 5.79
+     - 5.73
+     - 5.81
      - drawn
      - A
    * - Preamplifier current, foot / far pixel (uA)
@@ -306,51 +308,51 @@ foot's, where the bias lines are made.
      - A
    * - Settling after a 10 us supply ramp from zero in a column, foot / far pixel (us)
      - at most 200
-     - 216 / 227, missed
-     - 229 / 234, missed
-     - 186 / 168
+     - 204 / 215, missed
+     - 217 / 221, missed
+     - 189 / 173
      - drawn
-     - F
+     - A
    * - HIT firings on 10 mV steps of the pixel's VDD, and of its VSS with the sensor's return
      - 0
      - 0
      - 0
      - 0
      - drawn
-     - F
+     - A
    * - HIT firings of a quiet pixel on 20 and 100 ke- in its neighbour
      - 0
      - 0
      - 0
      - 0
      - two drawn
-     - F
+     - A
    * - VSS step against the sensor's return that reaches 1 ke- (mV)
      - printed
      - 1.55
-     - 1.50
+     - 1.55
      - 1.55
      - drawn
-     - F
+     - A
    * - Model ToT error at 10 ke- (%)
      - at most 10
-     - 3.31
-     - 7.52
-     - 2.80
+     - 2.63
+     - 7.76
+     - 2.18
      - model against drawn
-     - D
+     - A
    * - Stable threshold (e-), stretch
      - 600
-     - 819
-     - 735
-     - 877
+     - 812
+     - 728
+     - 865
      - model and drawn ENC
      - A
    * - Threshold shift 5 us after 20 ke- (e-)
      - design budget 200
+     - 112
+     - 123
      - 121
-     - 130
-     - 128
      - drawn
      - E
    * - Trim logic failures, unknown outputs after reset
@@ -377,16 +379,13 @@ foot's, where the bias lines are made.
 
 The runs:
 
-* A: ``make signoff`` at commit 6c0d7bb, both configurations, 21 min 22 s
-  on 8 cores.
-* D: ``signoff sim signoff/pixel.toml model`` at the three corners, on the
-  circuits of run A, with the pixel timed at its own 1 ke- setting.
+* A: ``.ci/run`` on a clean clone of commit f4cbd9f with an empty HOME
+  (``make test``, both configurations), 18 min 37 s on 8 cores.
+* D: ``signoff sim signoff/pixel.toml model`` at the three corners and
+  ``signoff sim signoff/pixel.toml trim --corner tt`` (30 samples), on
+  commit 252eab1, whose circuits and benches are those of run A.
 * E: ``signoff sim signoff/pixel.toml recovery`` at the three corners, on
-  the circuits of run A.
-* F: ``signoff sim signoff/pixel.toml startup supply neighbours current`` at
-  the three corners, on commit 61d80ba, whose circuits are those of run A
-  and whose column fixture counts the MIM capacitors of the other 255
-  pixels 255 times (the fixture of run A counted each of them once).
+  the same commit.
 
 The ENC misses the specification's stretch figure of 100 e- at every
 corner, and the stable threshold its stretch figure of 600 e-. Neither
@@ -397,7 +396,7 @@ Curves
 
 The curves are drawn by ``doc/curves.py`` from the run folders that the
 runs of ``make curves`` leave, and the layout by ``layout/plot.py`` through
-``make layout-png``. They come from runs A, D and E of the results and from
+``make layout-png``. They come from runs D and E of the results and from
 the ENC run named below, all on the circuits of run A. The target stops
 after its model run while a row of that run is missed, so its runs were
 started one by one with the same commands.
@@ -410,8 +409,8 @@ ToT against charge
    ToT against charge, drawn pixel (solid) and model (dashed)
 
 Both are timed at their own 1 ke- setting. The model follows the drawn
-pixel within 3 to 8% at 10 ke- and within 5 to 9% at 20 ke-, but falls 11
-to 13% short at 2 ke-, where the precomparator's lag after a small pulse is
+pixel within 2 to 8% at 10 ke- and within 5 to 10% at 20 ke-, but falls 11
+to 14% short at 2 ke-, where the precomparator's lag after a small pulse is
 longer than its small-signal pole (`Model`_).
 
 S-curves and the stable threshold
@@ -426,10 +425,10 @@ from the model's threshold and the ENC of the drawn pixel through an error
 function, 0.5 erfc((T - Q) / (sqrt(2) ENC)). The stable threshold is the
 lowest mean threshold at which a pixel 3 x 80 e- below the mean still fires
 on noise with a probability under 1e-6 per 25 ns, that is the S-curve at zero
-charge. It is 240 e- plus 4.75 times the ENC: 819, 735 and 877 e- at tt,
+charge. It is 240 e- plus 4.75 times the ENC: 812, 728 and 865 e- at tt,
 ss_cold and ff_hot, above the specification's stretch figure of 600 e-.
-Note that the model reaches 1 ke- at a lower dVTH than the drawn pixel (9.1
-against 11.0 mV at tt), so the dVTH that it gives for the stable threshold
+Note that the model reaches 1 ke- at a lower dVTH than the drawn pixel (9.5
+against 11.7 mV at tt), so the dVTH that it gives for the stable threshold
 sits about 2 mV low for the pixel.
 
 Threshold distribution before and after trim
@@ -442,12 +441,11 @@ Threshold distribution before and after trim
 Each of 30 fixed-seed mismatch samples of the drawn pixel at tt was searched
 for its untrimmed threshold (code 16), its thresholds at codes 0 and 31, its
 code for 1 ke- and its trimmed threshold, each to 10 e-. The untrimmed spread
-is 343.2 e- rms and the trimmed spread 32.2 e- rms, against the
-specification's 80 e-. The trim's half range is 1302 e-, 3.8 times the
-untrimmed spread, so one step is 84 e-, and its quantisation alone gives
-about 24 e- rms. These figures come from run A, and the picture from
-``signoff sim -j 8 signoff/pixel.toml trim --corner tt --samples 30`` on
-the same circuits, which gave the same figures.
+is 356.1 e- rms and the trimmed spread 30.3 e- rms, against the
+specification's 80 e-. The trim's half range is 1341 e-, 3.8 times the
+untrimmed spread, so one step is 87 e-, and its quantisation alone gives
+about 25 e- rms. These figures come from run A, and the picture from run
+D, which gave the same figures.
 
 ENC against detector capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -456,12 +454,12 @@ ENC against detector capacitance
 
    ENC against Cdet, drawn pixel
 
-The ENC grows by 0.15 to 0.22 e- per fF of detector capacitance. At zero
-Cdet 92 to 115 e- remain, mostly the feedback's parallel noise, which does
+The ENC grows by 0.17 to 0.25 e- per fF of detector capacitance. At zero
+Cdet 88 to 109 e- remain, mostly the feedback's parallel noise, which does
 not fall with Cdet. The specification's 150 e- applies at 100 fF, and at
-200 fF the ENC reaches 158 e- at ff_hot. The figures come from ``signoff sim
--j 8 signoff/pixel.toml noise --corner tt,ss_cold,ff_hot --at
-cdet=0f,50f,100f,150f,200f`` on the circuits of run A.
+200 fF the ENC reaches 159 e- at ff_hot. The figures come from ``signoff sim
+-j 2 signoff/pixel.toml noise --corner tt,ss_cold,ff_hot --at
+cdet=0f,50f,100f,150f,200f`` on commit 252eab1, with the circuits of run A.
 
 .. list-table::
    :header-rows: 1
@@ -473,23 +471,23 @@ cdet=0f,50f,100f,150f,200f`` on the circuits of run A.
      - 150
      - 200
    * - ENC at tt (e- rms)
-     - 106.3
-     - 112.6
-     - 121.9
-     - 132.1
-     - 142.7
+     - 101.6
+     - 109.6
+     - 120.3
+     - 131.7
+     - 143.3
    * - ENC at ss_cold (e- rms)
-     - 91.6
-     - 96.6
-     - 104.1
-     - 112.5
-     - 121.4
+     - 87.7
+     - 94.0
+     - 102.6
+     - 112.0
+     - 121.6
    * - ENC at ff_hot (e- rms)
-     - 115.0
-     - 122.8
-     - 133.9
-     - 145.9
-     - 158.2
+     - 109.3
+     - 118.8
+     - 131.4
+     - 145.0
+     - 158.5
 
 Recovery after a large hit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -501,9 +499,9 @@ Recovery after a large hit
 A large hit raises the threshold that the hits after it see. The
 precomparator's high pass undershoots when OUT returns, and the feedback's
 low-pass node drifts while OUT is high. After 20 ke- the shift of a 1 ke-
-threshold is largest near 5 us, 121 to 130 e-, within the 200 e- that the
-design allows 5 us after such a hit. It is still 102 to 103 e- at 10 us, and
-by 50 us the threshold sits 21 to 27 e- below its value with no hit. A 2 ke-
+threshold is largest near 5 us, 112 to 123 e-, within the 200 e- that the
+design allows 5 us after such a hit. It is still 92 to 98 e- at 10 us, and
+by 50 us the threshold sits 21 to 25 e- below its value with no hit. A 2 ke-
 hit 5 us after the large one is 8 to 9% shorter than with no hit before it.
 
 .. list-table::
@@ -517,34 +515,34 @@ hit 5 us after the large one is 8 to 9% shorter than with no hit before it.
      - 50
    * - Shift at tt (e-)
      - 78
-     - 121
-     - 103
+     - 112
+     - 97
      - 34
      - -21
    * - Shift at ss_cold (e-)
-     - 78
-     - 130
-     - 103
-     - 24
-     - -22
+     - 72
+     - 123
+     - 98
+     - 15
+     - -25
    * - Shift at ff_hot (e-)
-     - 84
-     - 128
-     - 102
-     - 23
-     - -27
-   * - ToT of 2 ke- at tt (ns), 99.2 with no hit
-     - 93.6
-     - 90.9
-     - 92.1
-     - 96.8
-     - 100.7
+     - 78
+     - 121
+     - 92
+     - 22
+     - -22
+   * - ToT of 2 ke- at tt (ns), 93.3 with no hit
+     - 88.5
+     - 86.0
+     - 87.1
+     - 91.3
+     - 94.7
 
 The ``recovery`` bench sets dVTH for a 1 ke- threshold at its corner, finds
 the threshold of a test charge injected 2 to 50 us after 20 ke- to 10 e-, and
 subtracts the threshold found in the same testbench with no hit before it.
 INJ rests high, and both charges are 1 ns falling edges. The figures come
-from ``signoff sim -j 8 signoff/pixel.toml recovery --corner
+from ``signoff sim -j 3 signoff/pixel.toml recovery --corner
 tt,ss_cold,ff_hot`` on the circuits of run A (run E), with no leakage.
 
 Layout
@@ -596,14 +594,14 @@ and never from the pixel's own ToT. The values below come from run D.
    * - ``cf`` (fF)
      - Charge per volt that the DC discharge law removes along the
        preamplifier's own 10 ke- pulse, from its peak to 10% of it
-     - 5.57
-     - 6.11
-     - 5.38
+     - 5.59
+     - 6.10
+     - 5.36
    * - ``tau_rise`` (ns)
      - Fit of the preamplifier's transimpedance with 100 fF on IN
-     - 10.3
-     - 8.4
-     - 12.0
+     - 10.4
+     - 8.5
+     - 12.1
    * - ``i_discharge`` (nA)
      - Fit of a DC sweep of the feedback's current against OUT - VFBK,
        with IN and the low-pass node held at rest
@@ -617,40 +615,40 @@ and never from the pixel's own ToT. The values below come from run D.
      - 148
    * - ``gain``
      - Precomparator's gain from OUT to OUTP - OUTN at 1 MHz
-     - 1.76
-     - 1.66
-     - 1.76
+     - 1.60
+     - 1.48
+     - 1.61
    * - ``tau_precomparator`` (ns)
      - One-pole fit of the same gain up to 30 MHz
-     - 13.0
-     - 10.4
-     - 15.0
+     - 9.3
+     - 7.5
+     - 10.8
    * - ``v_threshold`` (mV)
      - OUT ramps at 100 and 50 mV/us through the precomparator, DAC and
        comparator, extrapolated to zero rate
-     - -0.5
+     - -0.7
      - 0.4
-     - -3.0
+     - -3.5
    * - ``threshold_per_dvth``
      - The same ramps at two dVTH
-     - 1.58
-     - 1.55
-     - 1.65
+     - 1.60
+     - 1.57
+     - 1.69
    * - ``v_linear`` (mV)
      - Fit of the comparator's delays at 10 and 100 mV of overdrive
-     - 59.1
-     - 52.8
-     - 62.0
+     - 59.2
+     - 53.4
+     - 62.1
    * - ``tau_on``, ``tau_off`` (ns)
      - The same fit, rising and falling
-     - 7.7, 16.3
-     - 7.9, 16.5
-     - 7.3, 16.3
+     - 7.7, 16.4
+     - 8.0, 16.7
+     - 7.3, 16.4
 
-The model's ToT at 10 ke- is 3 to 8% short of the drawn pixel's, each at
+The model's ToT at 10 ke- is 2 to 8% short of the drawn pixel's, each at
 its own 1 ke- setting (run D). It does not model the leakage, the trim
 code, the high pass or the noise. It fires at a dVTH about 2 mV lower than
-the drawn pixel for the same threshold, and its 2 ke- ToT is 11 to 13%
+the drawn pixel for the same threshold, and its 2 ke- ToT is 11 to 14%
 short,
 because the drawn pixel's precomparator lags a small pulse by more than the
 one pole fitted to the precomparator block.
@@ -744,7 +742,7 @@ FE65-P2 talk slides on the RD53 65 nm pixel prototype (TWEPP 2017, slides
      - Lines that 256 pixels load are driven by masters of k copies of the
        pixel's device fed k times the current, and the power-up hold is
        timed by a master of its own, so that the lines of 256 pixels charge
-       in a start-up of 186 to 234 us (run F).
+       in a start-up of 173 to 221 us (run A).
    * - Variants
      - Eight variants over the columns (capacitors, power down, leakage
        compensation, two load widths for radiation tolerance)

@@ -300,9 +300,11 @@ Start-up judged to 0.2 mV
    284 us. The bias element current is now 5 nA a 100 fingers (was
    2.9 nA), which shortens the high pass to about 20 us, and the hold lasts
    about 70 us (``ib_hold`` 2.5 nA). With the filters of this step and
-   every MIM of the column counted, the pixel at the foot settles in 216,
+   every MIM of the column counted, the pixel at the foot settled in 216,
    229 and 186 us at tt, ss_cold and ff_hot, and the far pixel in 227, 234
-   and 168 us (``signoff sim`` of ``startup`` on commit 61d80ba), so the
+   and 168 us (``signoff sim`` of ``startup`` on commit 61d80ba). With the
+   faster precomparator it settles in 204, 217 and 189 us, and the far
+   pixel in 215, 221 and 173 us (the CI run of commit f4cbd9f), so the
    start-up misses its limit at tt and ss_cold.
 
 Other pixels' MIMs counted once
@@ -385,9 +387,10 @@ Far pixel's walk at ss and 85 C
    (``precomp_block``). The loads are now 0.15u/4.7u, so that W/L grows
    with the current and OUTP and OUTN stay where they were, and their
    gates are smaller. The gain is 2.1 to 2.5 and the comparator's tail
-   keeps 0.12 V at ss_cold, and the far pixel's walk is 24.0 ns at ss,
-   85 C, 1.14 V and 23.4 ns at 1.26 V (``make crossings``, see the
-   crossing corners).
+   keeps 0.12 V at ss_cold, and the far pixel's walk is 23.9 ns at ss,
+   85 C, 1.14 V and 23.4 ns at 1.26 V (the run of the crossing corners on
+   commit 0767ff5). Over the whole supply and temperature ranges with tt,
+   ss and ff the walk is 14.9 to 23.9 ns at the foot and the far pixel.
 
 Global threshold search at the comparator's balance
    With the precomparator at its whole budget, ``supply`` at ss, 85 C and

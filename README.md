@@ -34,89 +34,80 @@ Every row of the specification runs on the drawn pixel in its column:
 capacitance, `pixel_bias` (the foot of the column) stays a schematic, and
 every line runs 14 mm up the column. The start-up, supply-step, neighbour
 and current benches also hang the other 255 pixels, with all their
-capacitors, on every line. The
-figures below come from one `make signoff` (both configurations) on commit
-6c0d7bb, which took 21 min 22 s on 8 cores, except those of the start-up,
-supply-step, neighbour and current rows, which come from `signoff sim -j 6
-signoff/pixel.toml startup supply neighbours current --corner
-tt,ss_cold,ff_hot` on commit 61d80ba. That commit's column fixture counts
-the MIM capacitors of the other 255 pixels 255 times, where the fixture of
-6c0d7bb counted each of them once. The corners are tt (1.2 V,
-27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V,
-85 C, passives bcs), and the model's figures from `signoff sim
-signoff/pixel.toml model` at the three corners on the same circuits, after
-the model bench learned to time the pixel at its own 1 ke- setting (it
-timed the pixel at the model's setting, about 200 e- lower, and printed
-7.6, 12.2 and 6.8% in that `make signoff`). The trim figures come from 30
-fixed-seed mismatch samples at tt. A far pixel has its VDD and VSS 10 mV
-inside the foot's. `.ci/run` on a clean clone of commit 79e96d5, whose
-circuits, layout and benches differ from 6c0d7bb's only in comments and in
-the model bench, with an empty HOME passed in 22 min 58 s on 8 cores (353 tests,
-SIGNOFF PASS for both configurations, every planted fault caught) and gave
-the same figures as 6c0d7bb, the model's included.
+capacitors, on every line. The figures below come from `.ci/run` on a clean
+clone of commit f4cbd9f with an empty HOME, which passed in 18 min 37 s on
+8 cores (361 tests). The corners are
+tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff,
+1.26 V, 85 C, passives bcs). The trim figures come from 30 fixed-seed
+mismatch samples at tt. A far pixel has its VDD and VSS 10 mV inside the
+foot's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| ENC, Cdet 100 fF (e- rms) | at most 150 | 121.9 | 104.1 | 133.9 | extracted | met |
-| Threshold dispersion after trim (e- rms) | at most 80 | 32.2 | | | extracted | met |
-| Time walk, 1.5 to 20 ke- at 1 ke- (ns) | at most 25 | 20.0 | 16.8 | 22.4 | extracted | met |
-| Threshold shift, 10 nA at 85 C, 1.14 / 1.26 V (e-) | at most 100 | 9.4 / 15.6 | 3.1 / 9.4 | 9.4 / 3.1 | extracted | met |
-| Phase margin, Cdet 20 / 100 fF (deg) | at least 55 | 96.1 / 93.3 | 92.9 / 90.9 | 99.6 / 95.1 | extracted | met |
-| Supply current (uA) | at most 12 | 5.54 | | | extracted | met |
+| ENC, Cdet 100 fF (e- rms) | at most 150 | 120.3 | 102.6 | 131.4 | extracted | met |
+| Threshold dispersion after trim (e- rms) | at most 80 | 30.3 | | | extracted | met |
+| Time walk, 1.5 to 20 ke- at 1 ke- (ns) | at most 25 | 18.8 | 16.0 | 20.8 | extracted | met |
+| Threshold shift, 10 nA at 85 C, 1.14 / 1.26 V (e-) | at most 100 | 9.4 / 15.6 | 3.1 / 3.1 | 9.4 / 3.1 | extracted | met |
+| Phase margin, Cdet 20 / 100 fF (deg) | at least 55 | 96.1 / 93.1 | 93.0 / 90.7 | 99.6 / 94.9 | extracted | met |
+| Supply current (uA) | at most 12 | 5.79 | | | extracted | met |
 | Hit counting errors | 0 | 0 | 0 | 0 | extracted | met |
-| Settling after a 10 us supply ramp from zero, loaded column (us) | at most 200 | 216.3 | 229.3 | 185.8 | extracted | missed at tt and ss_cold, listed |
-| Model ToT error at 10 ke- (%) | at most 10 | 3.31 | 7.52 | 2.80 | model against extracted | met |
+| Settling after a 10 us supply ramp from zero, loaded column (us) | at most 200 | 204.2 | 217.0 | 189.3 | extracted | missed at tt and ss_cold, listed |
+| Model ToT error at 10 ke- (%) | at most 10 | 2.63 | 7.76 | 2.18 | model against extracted | met |
 | Trim logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | met |
 | Trim logic setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 17.57 / 0.092 | | | routed | met |
 | Trim logic routing violations | 0 | 0 | | | routed | met |
 | Preamplifier current, foot / far pixel (uA) | 3.6 to 4.4 | 3.97 / 3.80 | 3.98 / 3.78 | 3.94 / 3.79 | extracted | met (project row) |
-| Time walk at ss, 1.14 V and 85 C (ns) | at most 25 | | 24.07 | | extracted | met (project row) |
-| Time walk, far pixel (ns) | at most 25 | 21.1 | 17.8 | 24.0 | extracted | met (project row) |
-| Settling after a 10 us supply ramp from zero, far pixel (us) | at most 200 | 227.2 | 233.7 | 168.1 | extracted | missed at tt and ss_cold, listed (project row) |
+| Time walk at ss and 85 C, 1.14 / 1.26 V, foot / far pixel (ns) | at most 25 | | 22.6 / 23.9, 22.0 / 23.4 | | extracted | met (project row) |
+| Time walk, far pixel (ns) | at most 25 | 20.1 | 16.9 | 22.2 | extracted | met (project row) |
+| Settling after a 10 us supply ramp from zero, far pixel (us) | at most 200 | 214.6 | 220.6 | 173.1 | extracted | missed at tt and ss_cold, listed (project row) |
 | HIT firings on 10 mV steps of the pixel's VDD, and of its VSS with the sensor's return | 0 | 0 | 0 | 0 | extracted | met (project row) |
 | HIT firings of a quiet pixel on 20 and 100 ke- in its neighbour | 0 | 0 | 0 | 0 | two extracted | met (project row) |
 | Test charge against the nominal (%) | at most 2 | 0.01 | 0.03 | 0.01 | extracted wiring | met (project row) |
-| Threshold dispersion before trim (e- rms) | printed | 343.2 | | | extracted | |
-| Trim DAC half range (e-) | printed | 1302 | | | extracted | 3.8 sigma of the untrimmed spread |
-| ENC stretch (e- rms) | 100 | 121.9 | 104.1 | 133.9 | extracted | missed, gates nothing |
-| Stable threshold (e-) | 600 | 819 | 735 | 877 | model and extracted ENC | missed, gates nothing |
+| Threshold dispersion before trim (e- rms) | printed | 356.1 | | | extracted | |
+| Trim DAC half range (e-) | printed | 1341 | | | extracted | 3.8 sigma of the untrimmed spread |
+| ENC stretch (e- rms) | 100 | 120.3 | 102.6 | 131.4 | extracted | missed, gates nothing |
+| Stable threshold (e-) | 600 | 812 | 728 | 865 | model and extracted ENC | missed, gates nothing |
 
 `signoff` labels the pixel rows "on the schematic", because `pixel_bias`
 (the column) is simulated from its schematic. Every pixel bench ran on the
 extracted pixel: each command bench prints `pixel_extracted = 1`, and each
-deck's netlist holds the pixel "extracted by Magic". The same `make
-signoff` gave SIGNOFF PASS for `signoff/pixel_layout.toml`, with zero DRC
-errors, an LVS match and the ENC row on the drawn pixel alone, and caught
-the planted faults `short_hold_cap` and `majority_at_eight`. The CI run
-also caught `wide_feedback_tail` once the model row was met.
+deck's netlist holds the pixel "extracted by Magic". The same run gave
+SIGNOFF OPEN for `signoff/pixel.toml`, whose failing items (the start-up
+rows and the planted fault `short_hold_cap`, which can catch nothing while
+its row fails) are all in `signoff/pending`, and caught the planted faults
+`wide_feedback_tail` and `majority_at_eight`. It gave SIGNOFF PASS for
+`signoff/pixel_layout.toml`, with zero DRC errors, an LVS match, the ENC
+row on the drawn pixel alone and the layout fault caught.
 
 The bench `current` reads the preamplifier's current from the drain
 current of its load device in the extracted netlist, and prints the
-column's own current (15.6 uA at the foot, including the bench's bias
+column's own current (16.2 uA at the foot, including the bench's bias
 currents). The supply-step row steps
 the pixel's VDD, and its VSS together with the sensor's return, by 10 mV
 either way in 1 ns, with the column's lines and INJ held. Of the 20 mV
 steps only a fall of VDD fires, at every corner, because the feedback tail
 follows a lasting offset between the pixel's supply and the column's. A
 step of the pixel's VSS against a held sensor return is signal, and
-1.50 to 1.55 mV of it reaches 1 ke- (`vss_return_step_1ke_mv`), which is the
+1.55 mV of it reaches 1 ke- at every corner (`vss_return_step_1ke_mv`), which is the
 integrator's budget for ground steps between the sensor and the pixel. In
 the neighbour row, VFBK, VREF and VTH at the quiet pixel moved by at most
-83, 35 and 25 uV over the three corners. At the global setting that gives
-a pixel at the foot 1 ke-, the far pixel's threshold lies between 1000 and 1009 e- at every
-corner (`walk`, `threshold_at_foot_dvth_e`).
+74, 34 and 27 uV over the three corners. At the global setting that gives
+a pixel at the foot 1 ke-, the far pixel's threshold lies between 995 and
+1005 e- at every corner (`walk`, `threshold_at_foot_dvth_e`).
 
 The test charge counts the 0.29 fF that the drawn INJ wiring adds between
 INJ and IN. The leakage shift is found to 10 e- at each of its two
 thresholds, at 85 C and at 1.14 and 1.26 V for each process.
 
-The crossing corners (ss and ff at 1.14 V and 85 C, and the passives against
-the opposite transistors) are recorded in `doc/crossings.rst`.
+The crossing corners (ss at 1.14 and 1.26 V and ff at 1.14 V, all at 85 C,
+and the passives against the opposite transistors) are recorded in
+`doc/crossings.rst`, with the walk over the whole supply and temperature
+ranges.
 
 The block benches are not rows of the sign-off. They run on the blocks'
 schematics at the three corners (`signoff sim -j 3 signoff/pixel.toml
 precomp_block feedback_block comparator_block --corner tt,ss_cold,ff_hot`,
-commit 6c0d7bb), and gave these figures.
+commit 252eab1), and gave these figures.
 
 | Block figure | Target | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -124,13 +115,13 @@ commit 6c0d7bb), and gave these figures.
 | Baseline shift with 10 nA (mV) | about 30 | 48.8 | 41.5 | 57.6 |
 | Current sourced into IN with 10 nA drawn out (nA) | +10 | +10.0 | +10.0 | +10.0 |
 | ToT(10 ke-), 0 / 10 nA (ns) | about 110 / 160 | 153 / 203 | 161 / 234 | 164 / 219 |
-| Precomparator high-pass time constant (us) | 20 to 60 | 24.3 | 21.2 | 25.4 |
-| Precomparator differential gain | 2 to 4 | 2.64 | 2.51 | 2.68 |
-| Undershoot at INP after 20 ke- (mV) | at most 5 | 0.25 | 0.22 | 0.30 |
-| Tail margin, precomparator / comparator (V) | at least 0.1 | 0.51 / 0.35 | 0.43 / 0.13 | 0.59 / 0.59 |
-| Comparator delay at 10 mV overdrive (ns) | at most 10 | 13.6 | 14.1 | 12.7 |
+| Precomparator high-pass time constant (us) | 20 to 60 | 24.6 | 21.4 | 25.9 |
+| Precomparator differential gain | 2 to 4 | 2.44 | 2.28 | 2.50 |
+| Undershoot at INP after 20 ke- (mV) | at most 5 | 0.25 | 0.22 | 0.29 |
+| Tail margin, precomparator / comparator (V) | at least 0.1 | 0.49 / 0.35 | 0.42 / 0.12 | 0.58 / 0.58 |
+| Comparator delay at 10 mV overdrive (ns) | at most 10 | 13.6 | 14.2 | 12.7 |
 | Comparator delay difference, 10 to 100 mV (ns) | at most 10 | 9.5 | 9.6 | 8.9 |
-| Comparator switching point against the mirror's balance (mV of input) | near 0 | -0.01 | 0.98 | -1.03 |
+| Comparator switching point against the mirror's balance (mV of input) | near 0 | -0.01 | 0.99 | -1.03 |
 
 The comparator misses its delay target and the feedback its ToT and
 baseline-shift targets. These are design targets below the specification's
@@ -269,13 +260,13 @@ HIT at the bottom right and the trim lines at the top. The column lines
 
 The wiring capacitance of the main nets, summed from the netlist that
 `signoff extract signoff/pixel_layout.toml pixel` extracted on commit
-6c0d7bb, is:
+252eab1, is:
 
 | Net | Extracted wiring (fF) |
 |---|---|
 | IN | 5.73 (0.29 of it to INJ, 0.46 to OUT and the preamplifier's drain) |
 | OUT | 10.4 |
-| OUTP, OUTN | 12.4, 11.7 |
+| OUTP, OUTN | 12.2, 11.5 |
 | HIT | 0.9 |
 | INJ | 1.78 |
 
@@ -380,10 +371,10 @@ pixel still sees its own device's gate voltage.
 Every part of the specification is built, and the pixel works in a column
 of 256 with its neighbours. Every locked row and every project row is met
 at every corner, except the start-up of the column and of its far pixel at
-tt and ss_cold (216 to 234 us against 200 us), and the two stretch rows
+tt and ss_cold (204 to 221 us against 200 us), and the two stretch rows
 (ENC 100 e-, stable threshold 600 e-), which are printed and gate nothing.
 `signoff/pending` lists the start-up rows, the planted fault
-`short_hold_cap`, which can catch nothing while its row fails, three cases
-found at the crossing corners (the start-up and the far pixel's walk at
-85 C, and the trim range at ss_cold) and the tile with its bump landing, its rails and
-the 2 x 2 array, which is planned and not drawn yet.
+`short_hold_cap`, which can catch nothing while its row fails, two cases
+found at the crossing corners (the start-up at 85 C and the trim range at
+ss_cold) and the tile with its bump landing, its rails and the 2 x 2 array,
+which is planned and not drawn yet.
