@@ -289,7 +289,7 @@ commands do all the set-up and work:
 | Command | What it does |
 |---|---|
 | `make` | Draws the pixel and simulates it at the typical corner, and prints its hit count and ToT for a burst of 300 e-, 2 ke-, 5 ke-, 20 ke- and 2 ke-. |
-| `make test` | Runs the unit tests of the measurement code, draws the pixel, prints `signoff/pending` and runs `signoff run` on `signoff/pixel.toml` and `signoff/pixel_layout.toml`. |
+| `make test` | Draws the pixel, runs the unit tests of the measurement code and of the column fixture, prints `signoff/pending` and runs `signoff run` on `signoff/pixel.toml` and `signoff/pixel_layout.toml`. |
 
 `.ci/run` installs scipy, pytest and matplotlib with pip (and klayout where
 `$PYTHON_EXE` has none), checks that the tools above are there, and then
