@@ -24,10 +24,8 @@ XMT TAIL VBP_PC VDD VDD sg13_lv_pmos w=7u l=2u ad=2.38p as=2.38p pd=14.68u ps=14
 XMP OUTN INP TAIL VDD sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMN OUTP INN TAIL VDD sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* Diode loads in moderate inversion. W/L = 1/31 brings their gm to about
-* 0.4 of the pair's for a gain of 2.1 to 2.5, while OUTP/OUTN stay low
-* enough to leave 0.12 V on the comparator's tail at ss_cold. Minimum width
-* keeps their gates, which load OUTP and OUTN, small.
+* Diode loads, W/L = 1/31 for a gain of 2.1 to 2.5 and 0.12 V left on the
+* comparator's tail at ss_cold. Minimum width keeps their gates small.
 XLP OUTP OUTP VSS VSS sg13_lv_nmos w=0.15u l=4.7u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XLN OUTN OUTN VSS VSS sg13_lv_nmos w=0.15u l=4.7u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 

@@ -69,8 +69,9 @@ Block diagram
 
 The low-pass and high-pass time constants and the precomparator's gain come
 from the block benches on the schematic blocks at the three corners (commit
-252eab1), and the block currents from an idle transient of the drawn pixel
-at tt on the same commit.
+252eab1), and the block currents from a scratch idle transient of the drawn
+pixel at tt on the same commit, which read the tail's and the DAC units'
+drain currents.
 
 Operation
 ---------

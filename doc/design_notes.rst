@@ -313,8 +313,10 @@ Other pixels' MIMs counted once
    the subcircuit declares ``m`` or some instance in the deck calls it with
    ``m``. The kit's MOS subcircuits declare it, but ``cap_cmim`` does not,
    so every MIM of the other pixels counted once: 0.46 pF on INJ instead
-   of 1.77 pF, and 26.9 instead of 255 pixels' load on VFBK at 1 kHz. The
-   start-up at tt read 130 us, against 216 us with the whole load. One
+   of 1.77 pF, and 26.9 instead of 255 pixels' load on VFBK at 1 kHz
+   (``tests/test_column_load.py`` on the old fixture). The start-up at tt
+   read 130 us (CI run of commit 79e96d5), against 216 us with the whole
+   load (``signoff sim`` of ``startup`` on commit 61d80ba). One
    shorted ``cap_cmim`` with ``m=1`` in the fixture makes ngspice multiply
    them all, and ``tests/test_column_load.py`` checks that every line and
    INJ carry 255 times one pixel's load.
@@ -373,18 +375,20 @@ Far pixel's walk at ss and 85 C
    about 11 ns at half height, against OUT's 13 ns rise, since each diode
    load charged about 30 fF with 2.2 uS. The comparator's X then needed
    12.4 ns to reach D1 (5.4 ns after 20 ke-) and Y 5.2 ns more (2.2 ns).
-   Scratch runs on the extracted netlist at that condition, each with the
-   threshold searched again, gave these changes of the walk: 4 fF less on
+   Scratch runs of ``walk`` on the extracted netlist of commit 4091c31 at
+   that condition, each with the threshold searched again and the
+   netlist or a bias current edited, gave these changes of the walk: 4 fF less on
    OUTP and OUTN, -0.35 ns; 1 fF less on X, -0.52 ns; 2 fF less on D1 or
    1 fF less on Y, under 0.1 ns; the comparator's tail at 0.96 uA, beyond
    its budget, -0.48 ns; a second stage of 0.3u or 0.2u at 0.15 or 0.1 uA,
    its current moved to the tail, no gain. The precomparator drew 0.72 uA
-   of its 1 uA. Raising its tail to 0.84 uA (``ib_pc`` 0.135 uA) with the
+   of its 1 uA (a scratch idle transient at tt). Raising its tail to 0.84 uA (``ib_pc`` 0.135 uA) with the
    DAC units at 4 nA (``ib_dac`` 16.2 nA, so that the trim range in
    electrons stays) gave 24.56 ns at 1.14 V, but the higher diode voltage
    took the pair's drains up to its tail: the gain fell to 1.29 at ss,
    1.14 V, 85 C and the comparator's tail kept 88 mV at ss_cold
-   (``precomp_block``). The loads are now 0.15u/4.7u, so that W/L grows
+   (``walk`` and ``precomp_block`` at the crossing corners, scratch runs on
+   that commit with the two currents raised). The loads are now 0.15u/4.7u, so that W/L grows
    with the current and OUTP and OUTN stay where they were, and their
    gates are smaller. The gain is 2.1 to 2.5 and the comparator's tail
    keeps 0.12 V at ss_cold, and the far pixel's walk is 23.9 ns at ss,

@@ -9,9 +9,8 @@ RESOLUTION = 10.0
 TARGET = 1000.0
 TOLERANCE = 20.0
 
-# Global threshold search, in volts. The low end lies below zero, where
-# HIT rests firmly high, because at zero the precomparator sits near the
-# comparator's balance and Newton found no operating point there.
+# Global threshold search, in volts. Start below zero, where HIT rests
+# firmly high, because Newton can miss the comparator's balance at zero.
 DVTH_LOW = -5e-3
 DVTH_HIGH = 0.05
 DVTH_STEP = 0.25e-3

@@ -207,28 +207,25 @@ def defined_subcircuits(text):
     return {line.split()[1].lower() for line in join_continuations(text) if line.lower().startswith(".subckt")}
 
 
+def instances(text):
+    """Tokens without '=' of each X instance line, in order: name, nodes, then the subcircuit."""
+    for line in join_continuations(text):
+        if line[:1].lower() == "x":
+            yield [token for token in line.split() if "=" not in token]
+
+
 def used_subcircuits(text):
     """Names that X instances call, the last token without '='."""
-    used = set()
-    for line in join_continuations(text):
-        if line[:1].lower() != "x":
-            continue
-        tokens = [token for token in line.split() if "=" not in token]
-        if len(tokens) >= 2:
-            used.add(tokens[-1].lower())
-    return used
+    return {tokens[-1].lower() for tokens in instances(text) if len(tokens) >= 2}
 
 
 def pixel_hits(text):
     """Instance name and HIT node of each pixel instance in a fixture, in the order given."""
     hits = []
-    for line in join_continuations(text):
-        if line[:1].lower() != "x":
-            continue
-        tokens = [token for token in line.split() if "=" not in token]
+    for tokens in instances(text):
         if tokens[-1].lower() == "pixel":
             if len(tokens) < 5:
-                raise BenchError(f"pixel instance without a HIT node: {line}")
+                raise BenchError(f"pixel instance without a HIT node: {' '.join(tokens)}")
             hits.append((tokens[0].lower(), tokens[3].lower()))
     return hits
 
@@ -400,9 +397,7 @@ class Simulator:
         order = ["header.spice", "cells.spice", "kit.spice", "pixel.spice"] + list(fixture)
         refuse_redefinitions({name: texts[name] for name in order})
 
-        # Guess every pixel's HIT and its comparator's second stage when
-        # Newton fails, because near the comparator's balance HIT alone did
-        # not lead it to a solution. A block fixture's body drives hit.
+        # retry guesses, each pixel's HIT and second stage, or the body's hit
         stage = "xcmp_y" if self.extracted else "xcmp.y"
         pixels = pixel_hits("\n".join(files.values()))
         self.guesses = [(hit, f"{instance}.{stage}") for instance, hit in pixels] or [("hit", None)]
@@ -415,8 +410,10 @@ class Simulator:
 
         Where Newton finds no operating point, the run is repeated with the
         HIT of every pixel in the fixture set first high, then low, and its
-        comparator's second stage the other way, as a starting guess. A transient operating point is never taken, since it
-        can leave a latch or the comparator undecided.
+        comparator's second stage the other way, as a starting guess, since
+        near the comparator's balance HIT alone leads Newton nowhere. A
+        transient operating point is never taken, since it can leave a
+        latch or the comparator undecided.
         """
         self.runs += 1
         lines = [f"* {title}"]

@@ -1,13 +1,12 @@
 """Load that the column fixture hangs on every line, against one pixel's"""
 
 import os
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from pixelbench.spice import check_log
+from pixelbench.spice import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "pixel.spice"
@@ -72,34 +71,18 @@ def column_deck(ngspice, pixel):
     return lines
 
 
-def control(pairs):
-    """Excite each line's two sources alone and echo the capacitance that each side sees."""
-    lines = [".control", "op"]
-    for name, rest, one in pairs:
-        lines += [f"alter @{rest}[acmag]=1", f"alter @{one}[acmag]=1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
-        lines += [f"let rest_c = imag(-i({rest}))/(2*pi*{FREQUENCY:g})",
-                  f"let one_c = imag(-i({one}))/(2*pi*{FREQUENCY:g})",
-                  f"echo line {name} $&rest_c $&one_c"]
-        lines += [f"alter @{rest}[acmag]=0", f"alter @{one}[acmag]=0"]
-    return lines + [".endc", ".end"]
-
-
 def capacitances(folder, ngspice, pixel, pairs):
-    """Run the deck and return {line: (other pixels' capacitance, one pixel's)} in farads."""
+    """Excite each line's two sources alone and return {line: (other pixels' capacitance, one pixel's)} in farads."""
     init = [f"osdi {ngspice}/osdi/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc")]
     (folder / ".spiceinit").write_text("set num_threads=1\n" + "\n".join(init) + "\n")
-    (folder / "load.sp").write_text("\n".join(column_deck(ngspice, pixel) + control(pairs)) + "\n")
-    result = subprocess.run(["ngspice", "-b", "load.sp"], cwd=folder, capture_output=True, text=True, check=False)
-    text = result.stdout + result.stderr
-    (folder / "load.log").write_text(text)
-    check_log(text)
-    assert result.returncode == 0, f"ngspice exited with {result.returncode}"
-
+    deck = column_deck(ngspice, pixel)
     found = {}
-    for name, rest, one in re.findall(r"^line (\w+) (\S+) (\S+)$", text, re.MULTILINE):
-        found[name] = (float(rest), float(one))
-    missing = [name for name, _, _ in pairs if name not in found]
-    assert not missing, f"no capacitance printed for {', '.join(missing)}"
+    for name, rest, one in pairs:
+        control = [f"alter @{rest}[acmag]=1", f"alter @{one}[acmag]=1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
+        control += [f"let rest_c = imag(-i({rest}))/(2*pi*{FREQUENCY:g})",
+                    f"let one_c = imag(-i({one}))/(2*pi*{FREQUENCY:g})"]
+        waves, _ = run_deck(folder, f"load_{name}", deck, control, ["rest_c", "one_c"], "frequency")
+        found[name] = (float(waves["rest_c"][0]), float(waves["one_c"][0]))
     return found
 
 
